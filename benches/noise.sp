@@ -56,7 +56,7 @@ cpn sn 0 1p
 .include spice/ca_core.spice
 .include spice/ca.spice
 .include spice/sh.spice
-xca vdd 0 vcm sp sn exb tp tn cap can p1 p1e p2 wake vbn vbnc vbp vbpc cmfb_ca ca
+xca vdd 0 vcm sp sn sp sn exb tp tn cap can p1 p1e p2 wake vbn vbnc vbp vbpc cmfb_ca cmfb_ca ca
 xsh vdd 0 vcm cap can outp outn p1 p2 p2e wake vbn vbnc vbp vbpc cmfb_sh gp gn sh
 cloadp outp 0 2p
 cloadn outn 0 2p

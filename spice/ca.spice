@@ -14,10 +14,10 @@
 * nodes; their charge is common mode to first order (P and N identical).
 * The Cf-reset and noise-cap switches open afterwards onto driven nodes.
 
-* VCMFB (last port): ca_core's CMFB control node, brought out for benches only.
-.subckt ca VDD VSS VCM SP SN EXB TP TN CAP CAN P1 P1E P2 WAKE VBN VBNC VBP VBPC VCMFB
+* VIP/VIN (OTA gates) and VCTL (OTA sink gate) are joined to SP/SN and VCMFB by the level above.
+.subckt ca VDD VSS VCM SP SN VIP VIN EXB TP TN CAP CAN P1 P1E P2 WAKE VBN VBNC VBP VBPC VCMFB VCTL
 
-xcore VDD VSS VCM SP SN EXB TP TN fbp fbn CAP CAN P1 P2 WAKE VBN VBNC VBP VBPC VCMFB ca_core
+xcore VDD VSS VCM SP SN VIP VIN EXB TP TN fbp fbn CAP CAN P1 P2 WAKE VBN VBNC VBP VBPC VCMFB VCTL ca_core
 
 * local inverters
 xi1p p1b P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives 4 TG PMOS gates (2u and 4u)

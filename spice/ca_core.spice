@@ -15,11 +15,12 @@
 * Top plates (PLUS) on the sense nodes SP/SN, bottom plates (MINUS, larger
 * parasitic to substrate) on the driven nodes FBP/FBN, EXB, TP/TN.
 
-* VCMFB (last port) is the CMFB control node, brought out only so that benches can reach it
-* (the .noise operating point); in the channel it connects to nothing else.
-.subckt ca_core VDD VSS VCM SP SN EXB TP TN FBP FBN CAP CAN P1 P2 WAKE VBN VBNC VBP VBPC VCMFB
+* The sense nodes SP/SN (array) and the OTA gates VIP/VIN are separate ports, and so are the
+* CMFB output VCMFB and the OTA's sink gate VCTL: the level above joins each pair, and a loop
+* bench opens the loops there.
+.subckt ca_core VDD VSS VCM SP SN VIP VIN EXB TP TN FBP FBN CAP CAN P1 P2 WAKE VBN VBNC VBP VBPC VCMFB VCTL
 
-xota VDD VSS SP SN CAP CAN VCMFB VBN VBNC VBP VBPC ota
+xota VDD VSS VIP VIN CAP CAN VCTL VBN VBNC VBP VBPC ota
 xcmfb VDD VSS CAP CAN VCM VCMFB P1 P2 WAKE VBN VBNC VBP VBPC cmfb
 
 cw_sp SP VSS 10f   ; estimated wire load (virtual ground, array to OTA gate)

@@ -13,7 +13,7 @@
 xbias  VDD VSS PD VBN VBNC VBP VBPC bias
 xclk   VDD VSS CLK PD P1 P1E P2 P2E PEX PSTB WAKE clkgen
 xdrv   VDD VSS VREF PEX P1 PD INJ SWAP EX EXB TP TN drv
-xca    VDD VSS VCM SP SN EXB TP TN CAP CAN P1 P1E P2 WAKE VBN VBNC VBP VBPC CMFB_CA ca
+xca    VDD VSS VCM SP SN SP SN EXB TP TN CAP CAN P1 P1E P2 WAKE VBN VBNC VBP VBPC CMFB_CA CMFB_CA ca
 xsh    VDD VSS VCM CAP CAN OUTP OUTN P1 P2 P2E WAKE VBN VBNC VBP VBPC CMFB_SH SH_GP SH_GN sh
 xwc    VDD VSS VREF OUTP OUTN STEN SWAP PSTB P1 LO HI wcomp
 xseq   VDD VSS CLK RST_N ST LO HI INJ SWAP STEN PASS DONE seq
