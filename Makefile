@@ -1,7 +1,7 @@
 # Flacap: build, main job and tests.
 #   make channel   the whole channel at typical (transistors), its figures and build/channel_tt.png
 #   make test      the project's own tests, then `signoff run` on each configuration in signoff/
-# Longer runs, recorded in docs/ when made:
+# Longer runs, recorded in doc/ when made:
 #   make wakeup-clock-stopped   the wake-up bench with the clock stopped in power-down (R3)
 #   make selftest-mismatch      30 mismatch samples of the self-test at typical (R6)
 #   make latch-offset           30 mismatch samples of one comparator latch's offset (R6)

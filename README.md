@@ -86,7 +86,7 @@ S&H 0.39 mV. The planted fault ccc_on_ex (Ccc driven from EX) is caught by chann
 
 The channel at typical, from `make channel`:
 
-![held output against dC at tt](docs/channel_tt.png)
+![held output against dC at tt](doc/channel_tt.png)
 
 Only the last line SIGNOFF PASS of `signoff run` is a sign-off. While rows stand in
 `signoff/pending` (the noise row, and the model, the sequencer's own bench and flow, the drawn
@@ -103,7 +103,7 @@ runs the channel bench (`benches/channel.sp`) at tt through signoff, prints its 
 (sensitivity, worst error, both settling times, active current, the input common-mode shift
 and the Cp = 2 pF check) and writes `build/channel_tt.png`, the held output against dC with
 its error in % of full scale. A copy of that plot from the run named in the results is
-`docs/channel_tt.png`.
+`doc/channel_tt.png`.
 
 ## Tests
 
@@ -131,6 +131,6 @@ stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the sel
 
 ## Documents
 
-- `docs/review.md`: the review table (R1 to R6 and S1) with the run that shows each fixed.
-- `docs/failures.md`: each design failure met, its cause and fix.
+- `doc/review.md`: the review table (R1 to R6 and S1) with the run that shows each fixed.
+- `doc/failures.md`: each design failure met, its cause and fix.
 - `signoff/pending`: every unmet row and every part not built yet.
