@@ -1,18 +1,8 @@
 `timescale 1ns / 1ps
-// Flacap self-test sequencer.
-//
-// A synchronised rising edge of start begins one run (and restarts a run in
-// progress): pass and done clear, sten rises, and three readings are taken
-//   ZERO: inj = 0                 passes when lo = 0 and hi = 0
-//   POS : inj = 1, swap = 0       (+40 fF) passes when lo = 1 and hi = 0
-//   NEG : inj = 1, swap = 1       (-40 fF, comparator inputs swapped too)
-//                                 passes when lo = 1 and hi = 0
-// then pass = all three and done = 1, both held until the next start or reset.
-// Timing (design review R4, R5): inj/swap/sten change at a clk rising edge k;
-// drv and wcomp take them in the following P1; the held sample that shows the
-// change is strobed at the second clk fall after k and read here at rising
-// edge k + 2, where the next step's code is set at once.
-// All outputs are registers and change on the clk rising edge only.
+// Flacap self-test sequencer
+
+// A code set at a rising edge reaches the channel in the next P1 and is read at the second
+// rising edge after it, because the comparator strobes the sample held after that P1.
 module sequencer (
     input  logic clk,    // CLK: rising edge starts P1
     input  logic rst_n,  // asynchronous reset, active low
