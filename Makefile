@@ -10,7 +10,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/flacap.toml
 
-.PHONY: all rtl pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset clean
+PYTHON_EXE ?= python3
+
+.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset clean
 
 all: rtl
 
@@ -24,6 +26,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The drawn core: GDS into build/ (never committed), its picture into doc/.
+layout: build/layout/ca_core.gds doc/ca_core_layout.png
+build/layout/ca_core.gds: layout/ca_core.tcl spice/ota.spice spice/cmfb.spice
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/ca_core.tcl
+doc/ca_core_layout.png: build/layout/ca_core.gds layout/plot_ca_core.py
+	$(PYTHON_EXE) layout/plot_ca_core.py $< $@
+
 channel: rtl pydeps
 	$(SIM) channel --corner tt --out build/channel
 	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt/run.log build/channel_tt.png \
@@ -32,7 +42,7 @@ channel: rtl pydeps
 pytest: rtl pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl build/layout/ca_core.gds
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff

@@ -1,32 +1,17 @@
-* ca_core: drawn core of the Flacap charge amplifier: folded-cascode OTA,
-* switched-capacitor CMFB and the capacitor array (IHP SG13G2).
+* ca_core: OTA, CMFB and capacitor array of the Flacap charge amplifier
 *
-*   OTA VIP = SP, VIN = SN, VOP = CAP, VON = CAN; CMFB on CAP/CAN.
-*   Per side, from 10 fF unit cap_cmim instances (w = l = 2.53 um, 10.0 fF):
-*     Cf  150 fF = 15 units  SP-FBP, SN-FBN    (V_out = VREF dC / Cf: 6 mV/fF)
-*     Ccc 500 fF = 50 units  SP-EXB, SN-EXB    (cancels the sensor's CM charge, R1)
-*     Ct   20 fF =  2 units  SP-TP,  SN-TN     (self-test injection, Ct/Cf from one array)
-*   134 units in all; the drawn array places them common-centroid (each
-*   group split over the four quadrants, interleaved P/N) with a ring of
-*   dummies, so Ct/Cf and the P/N Ccc match tracks the process gradient.
-*   One unit for all three groups keeps every ratio an integer ratio of equal
-*   units (perimeter effects cancel). Cf's plate wiring is counted in the
-*   drawn array's extraction; unit instances let mismatch draw per unit.
-* Top plates (PLUS) on the sense nodes SP/SN, bottom plates (MINUS, larger
-* parasitic to substrate) on the driven nodes FBP/FBN, EXB, TP/TN.
+* Every array capacitor is a 10 fF cap_cmim unit (w = l = 2.53 um), so each
+* ratio is a ratio of whole units. Per side: Cf 15 units (SP-FBP, SN-FBN),
+* Ccc 50 units (SP-EXB, SN-EXB), Ct 2 units (SP-TP, SN-TN). Top plates are on
+* the sense nodes and bottom plates on the driven nodes. The layout places the
+* units common-centroid inside a ring of shorted dummies tied to VSS.
+* SP/SN and VIP/VIN are separate ports, and so are VCMFB and VCTL, so that the
+* level above joins them and a loop bench can open the loops there.
 
-* The sense nodes SP/SN (array) and the OTA gates VIP/VIN are separate ports, and so are the
-* CMFB output VCMFB and the OTA's sink gate VCTL: the level above joins each pair, and a loop
-* bench opens the loops there.
 .subckt ca_core VDD VSS VCM SP SN VIP VIN EXB TP TN FBP FBN CAP CAN P1 P2 WAKE VBN VBNC VBP VBPC VCMFB VCTL
 
 xota VDD VSS VIP VIN CAP CAN VCTL VBN VBNC VBP VBPC ota
 xcmfb VDD VSS CAP CAN VCM VCMFB P1 P2 WAKE VBN VBNC VBP VBPC cmfb
-
-cw_sp SP VSS 10f   ; estimated wire load (virtual ground, array to OTA gate)
-cw_sn SN VSS 10f   ; estimated wire load
-cw_fbp FBP VSS 5f  ; estimated wire load
-cw_fbn FBN VSS 5f  ; estimated wire load
 
 * Cf, P side: 15 units
 xcfp1 SP FBP cap_cmim w=2.53u l=2.53u  ; 10 fF unit

@@ -70,6 +70,5 @@ xs11p cn p2b VON VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xs12n dt P2 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
 xs12p dt p2b VCMFB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 
-cw_cmfb VCMFB VSS 5f  ; estimated wire load
 
 .ends cmfb

@@ -59,10 +59,5 @@ xml2 g2 VBP VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 xcg1 g1 VSS cap_cmim w=11.5u l=11.5u  ; 200 fF
 xcg2 g2 VSS cap_cmim w=11.5u l=11.5u  ; 200 fF
 
-* estimated wire loads
-cw_op VOP VSS 5f  ; estimated wire load
-cw_on VON VSS 5f  ; estimated wire load
-cw_f1 f1 VSS 3f   ; estimated wire load
-cw_f2 f2 VSS 3f   ; estimated wire load
 
 .ends ota

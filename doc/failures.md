@@ -101,3 +101,29 @@ block bench kept outside the repository while the block was designed, named as s
     other terms (an OTA transfer term of 0.73 mV, twice its budget) would have to fall below ~0.7
     mV together; the next attempt is the OTA's noise (its PMOS sources carry as much gm as the
     input pair).
+
+## Core layout (layout/ca_core.tcl)
+25. `magic::gencell` placed no instance in batch mode ("Couldn't find a cell use named mn1").
+    Cause: its `pushstack` needs a window, which `magic -dnull` has not. Fix: each device is drawn
+    by the kit's `sg13g2::*_draw` procedure inside a cell of the script's own and placed with
+    `getcell`.
+26. LVS refused the trial cell: "port B/C1/C2 has no label on a drawn shape of the top cell".
+    Cause: the labels sat on shapes inside the device subcells. Fix: a small shape of the same
+    layer is painted in the top cell under each label.
+27. DRC V1.c, V1.c1 and M2.d on the gate via pad, then M1.d (34 hits) on the lower gate row of
+    the 0.13 um devices (0.08 um2 against 0.09). Cause: pads the size of the via. Fix: Metal1
+    pad 0.30 x 0.22 um and Metal2 pad 0.38 x 0.38 um around a 0.2 um Via1 region.
+28. DRC TV1.d and TM1.a (3 each) at the dummy ring's tie, and M4.d on short Metal4 pieces.
+    Cause: the TopMetal1 tab stopped at the TopVia1's centre; 0.3 um landing pads and short
+    tracks under 0.144 um2. Fix: the tab runs 0.82 um past the via; 0.4 um pads and tracks of at
+    least 0.8 um.
+29. LVS failed on the schematic's estimated wire loads ("ideal elements"). Cause: a drawn cell's
+    schematic may hold only devices. Fix: the cw_ loads left spice/ca_core.spice, spice/ota.spice
+    and spice/cmfb.spice; the extracted core carries its real wiring.
+30. The layout fault first read "EXB and FBP shorted" instead of a size mismatch. Cause: `load`
+    reopened a ca_core.mag left by an earlier build, and the script painted over it. Fix: the
+    script deletes each cell's .mag before it creates the cell.
+31. Extracted wiring read 3602 fF. Cause: every channel trunk started at x = 0, and the array's
+    bottom-plate tracks ran the whole width with FBP beside FBN (209 fF of coupling). Fix: trunks
+    span only their pins and the tracks are ordered so that FBP and FBN never run side by side:
+    1661 fF, 1845 fF after the matched pairs were split A B B A (`signoff run signoff/core.toml`).
