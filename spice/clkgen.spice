@@ -1,20 +1,4 @@
-* clkgen: non-overlapping phases, strobe and wake count for Flacap.
-* Static CMOS on sg13_lv devices (own gates, no kit cells).
-*
-* Order (CLK high = P1):
-*   CLK fall: PSTB rises; after a ~15 ns chain P1E falls, P1 ~2.5 ns later;
-*             ~8 ns after P1 is down (sensed at its pin) P2 and P2E rise;
-*             ~20 ns after P2 PEX rises.
-*   CLK rise: PSTB falls, P2E falls, P2 ~2.5 ns later, then PEX;
-*             ~8 ns after PEX is down (sensed at its pin) P1 and P1E rise.
-* Each phase group is released only by the other group's own output pin, so the
-* non-overlap holds whatever the load; the gaps are long-L inverter chains.
-* PD = 1: C is forced high (P1 state: P1 = P1E = 1, P2 = P2E = PEX = PSTB = 0),
-* the wake counter is cleared and WAKE = 1. After PD falls, WAKE falls at the
-* second P1 rising edge: two full samples when PD is released during P1.
-* The counter flip-flops are static (clocked feedback) and reset by PD.
-*
-* Port order fixed by the project: VDD VSS CLK PD P1 P1E P2 P2E PEX PSTB WAKE
+* clkgen: phases, strobe and wake count
 
 .subckt cg_inv Y A VDD VSS
 * minimum static inverter: logic and sense stages
@@ -43,6 +27,16 @@ xmnb n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xmpa Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; as the inverter's P
 xmpb Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; as the inverter's P
 .ends cg_nand2
+
+.subckt cg_st Y A VDD VSS
+* Schmitt inverter for the slow RC ramps: one clean edge per ramp
+xmn1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                     ; stack
+xmn2 Y A n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                       ; stack
+xmn3 n1 Y VDD VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                  ; weak feedback: a few mV of hysteresis
+xmp1 p1 A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                     ; stack, 20x N: the trip follows VDD - |Vtp|, which offsets the rppd corners
+xmp2 Y A p1 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; stack
+xmp3 p1 Y VSS VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                  ; weak feedback
+.ends cg_st
 
 .subckt cg_dly Y A VDD VSS l=4u
 * delay: two long-L inverters and a
@@ -90,7 +84,7 @@ xmt4n sf ckb s1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmt4p sf ckd s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; 2x N
 .ends cg_dffr
 
-.subckt clkgen VDD VSS CLK PD P1 P1E P2 P2E PEX PSTB WAKE
+.subckt clkgen VDD VSS CLK PD P1 P1E P2 P2E RS PEX PSTB WAKE
 * input: C = CLK or PD (PD freezes the P1 state)
 xi1 cn CLK PD VDD VSS cg_nor2
 xi2 c cn VDD VSS cg_inv
@@ -108,13 +102,44 @@ xf1 p1s P1 VDD VSS cg_inv
 xf2 p1k p1s VDD VSS cg_inv
 xd2 x1 p1k VDD VSS cg_dly l=3.5u
 xa2 p2i c x1 VDD VSS cg_nor2
-xp2 P2 P2E p2i VDD VSS cg_ph
-* PEX = P2 and P2 delayed ~20 ns: rises late, falls after the P2 pin
+xp2 P2 p2e0 p2i VDD VSS cg_ph
+
+* sense the P2 pin
 xf3 p2s P2 VDD VSS cg_inv
 xf4 p2k p2s VDD VSS cg_inv
-xd4 p2d p2k VDD VSS cg_dly l=7.5u
-xa4 pexn p2k p2d VDD VSS cg_nand2
+
+* time RS and the rise of P2E from the P2 pin
+* The RC ramps set both times: rppd and cmim track each other's corners far better than a
+* current-starved stage on the bias block, whose current moves 2.4x over the corners.
+xrt p2k xr VSS rppd w=0.5u l=400u                  ; ~210 kOhm
+xct1 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
+xct2 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
+xct3 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit: 3 pF, RC ~0.63 us
+xdr xr p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; empties the ramp while P2 is low
+xre p2k xe VSS rppd w=0.5u l=300u                  ; ~155 kOhm
+xce xe VSS cap_cmim w=25.8u l=25.8u                ; 1 pF unit: RC ~0.16 us
+xde xe p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; empties the ramp while P2 is low
+xst1 t1b xr VDD VSS cg_st
+xst2 eb xe VDD VSS cg_st
+
+* RS: P2 until the long ramp trips
+xa5 rsn p2k t1b VDD VSS cg_nand2
+xb5 RS rsn VDD VSS cg_invx4
+
+* P2E: rises with the short ramp, falls with p2i ahead of P2
+xe1 e1 eb VDD VSS cg_inv
+xa6 p2en p2e0 e1 VDD VSS cg_nand2
+xb6 P2E p2en VDD VSS cg_invx4
+
+* PEX: ~40 ns after the RS pin is low, falls after the P2 pin
+xf7 rss RS VDD VSS cg_inv
+xf8 rsk rss VDD VSS cg_inv
+xo7 q7 rsk t1b VDD VSS cg_nor2
+xd7 q7d q7 VDD VSS cg_dly l=7.5u
+xd8 q8d q7d VDD VSS cg_dly l=7.5u
+xa4 pexn p2k q8d VDD VSS cg_nand2
 xb4 PEX pexn VDD VSS cg_invx4
+
 * release of the P1 group: the PEX pin, sensed and delayed ~8 ns
 xf5 pexs PEX VDD VSS cg_inv
 xf6 pexk pexs VDD VSS cg_inv
@@ -134,6 +159,7 @@ cw_p1 P1 VSS 10f
 cw_p1e P1E VSS 10f
 cw_p2 P2 VSS 10f
 cw_p2e P2E VSS 10f
+cw_rs RS VSS 10f
 cw_pex PEX VSS 10f
 cw_pstb PSTB VSS 10f
 cw_wake WAKE VSS 10f

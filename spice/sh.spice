@@ -1,79 +1,86 @@
-* sh: flip-around sample-and-hold of Flacap, fully differential, with its own
-* ota and cmfb. OUTP - OUTN = CAP - CAN as sampled at the fall of P2E.
-*
-* Track (P2): the input plates ap/an of the sampling caps Cs follow CAP/CAN;
-* P2E closes the OTA in unity gain (VIP to its output OUTP, VIN to OUTN), so
-* the OTA-side plates gp/gn sit at VCM plus the OTA offset (autozero).
-* Sample: P2E falls first and isolates gp/gn (bottom-plate sampling: the charge
-* on gp/gn is fixed, the later opening of the input switches cannot change it),
-* then P2 opens the input switches.
-* Hold (P1): ap/an flip onto the outputs; with gp/gn back at the voltage they
-* had when sampled, OUTP - OUTN = CAP - CAN, the OTA offset cancelled.
-*   gain error ~ (1 + Cin/Cs)/A: Cin ~ 0.1 pF, A ~ 80 dB: 0.01 %
-*   feedback factor in hold Cs/(Cs + Cin) ~ 0.9: settles in ns into 2 pF
-*   noise: kT/C of 1 pF on each side, 64 uV per side, ~0.1 mV differential
-*   with the OTA's own share, inside the 0.3 mV budget.
-* Wiring: OUTP is the OTA's VON: VOP - VON = A (VIP - VIN), so gp (VIP) to OUTP
-* through Cs is negative feedback, and so is the autozero switch gp-OUTP.
-* The cmfb refreshes in P1 and adds its caps in P2 (track), so nothing is
-* switched onto the outputs while they hold.
-* VCMFB, GP, GN (last ports): the CMFB control node and the OTA inputs, brought out only so that
-* benches can reach them (the .noise operating point); in the channel they connect to nothing else.
-.subckt sh VDD VSS VCM CAP CAN OUTP OUTN P1 P2 P2E WAKE VBN VBNC VBP VBPC VCMFB GP GN
+* sh: correlated double sampler and hold
 
-* ---- local complements, minimum inverters (each drives 2-4 switch gates)
-xm1  p1b  P1   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+* GP/GN (virtual grounds) and VIP/VIN (OTA gates) are separate ports, and so are VCMFB (CMFB
+* output) and VCTL (OTA sink gate): the level above joins each pair, and a loop bench opens the
+* loops there. OUTP is the OTA's VON, so VIP (GP) closes on OUTP.
+.subckt sh VDD VSS VCM CAP CAN OUTP OUTN P1 P2 P2E RS WAKE VBN VBNC VBP VBPC GP GN VIP VIN VCMFB VCTL
+
+* local complements
+xm1  p1b  P1   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter, drives 4 TG gates
 xm2  p1b  P1   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
 xm3  p2b  P2   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 xm4  p2b  P2   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
 xm5  p2eb P2E  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 xm6  p2eb P2E  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
+xm7  rsb  RS   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+xm8  rsb  RS   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
 
-* ---- input switches (P2): CAP/CAN at 0.36-0.72 V onto 1 pF
-xm7  CAP  P2   ap  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG ~1.5 kohm: tau 1.5 ns with Cs, tracks in P2
-xm8  CAP  p2b  ap  VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG pmos 2x for the 0.72 V top of the swing
-xm9  CAN  P2   an  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm7
-xm10 CAN  p2b  an  VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm8
+* input switches (P2E), crossed: CAN drives the P side so that OUTP - OUTN follows CAP - CAN
+xm11 CAN  P2E  ap  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG ~3 kohm with 1 pF: 3 ns, CAP/CAN at 0.36-0.72 V
+xm12 CAN  p2eb ap  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG pmos 2x for the top of the swing
+xm13 CAP  P2E  an  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm11
+xm14 CAP  p2eb an  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm12
 
-* ---- flip switches (P1): input plates onto the outputs
-xm11 ap   P1   OUTP VSS sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG ~1.5 kohm: in series with Cs in the hold loop, zero at 1/(R Cs) ~ 100 MHz
-xm12 ap   p1b  OUTP VDD sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG pmos
-xm13 an   P1   OUTN VSS sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm11
-xm14 an   p1b  OUTN VDD sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm12
+* Cs to the virtual ground (P2)
+xm15 bp   P2   GP  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG at VCM, ~3 kohm
+xm16 bp   p2b  GP  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG pmos
+xm17 bn   P2   GN  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm15
+xm18 bn   p2b  GN  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm16
 
-* ---- autozero / bottom-plate switches (P2E): OTA input to its own output
-* small: the charge they inject at P2E fall lands on GP/GN; both sides sit at
-* VCM, so it is common mode to first order, and 1 um keeps the rest < 0.1 mV
-xm15 GP   P2E  OUTP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; autozero TG, ~3 kohm: unity-gain loop settles in ns
-xm16 GP   p2eb OUTP VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG pmos, equal width: part-cancels the nmos charge
-xm17 GN   P2E  OUTN VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm15
-xm18 GN   p2eb OUTN VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm16
+* empty Cs in hold (P1): both plates to VCM
+xm21 ap   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG, minimum: 1 pF in 5 us
+xm22 ap   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
+xm23 bp   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm24 bp   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
+xm25 an   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm26 an   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
+xm27 bn   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm28 bn   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 
-* ---- sampling caps Cs: 4 units of ~250 fF a side (1 pF), separate instances
-* 1 pF: 2kT/C differential 91 uV rms, inside the 0.3 mV S&H budget
-xc1  ap   GP   cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
-xc2  ap   GP   cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
-xc3  ap   GP   cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
-xc4  ap   GP   cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
-xc5  an   GN   cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
-xc6  an   GN   cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
-xc7  an   GN   cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
-xc8  an   GN   cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
+* autozero and Cfb reset (RS): virtual ground to its own output
+xm31 GP   RS   OUTP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG ~3 kohm; small, its charge lands on GP at the fall of RS and is common mode to first order
+xm32 GP   rsb  OUTP VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG pmos, equal width: part-cancels the nmos charge
+xm33 GN   RS   OUTN VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm31
+xm34 GN   rsb  OUTN VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm32
 
-* ---- amplifier and its common-mode loop (OUTP on the OTA's VON, see above)
-xota  VDD VSS GP GN OUTN OUTP VCMFB VBN VBNC VBP VBPC ota
+* Cs, 4 units of 250 fF a side (1 pF), bottom plate on the input side
+xcs1 bp ap cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
+xcs2 bp ap cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
+xcs3 bp ap cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
+xcs4 bp ap cap_cmim w=12.9u l=12.9u  ; Cs unit, P side
+xcs5 bn an cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
+xcs6 bn an cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
+xcs7 bn an cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
+xcs8 bn an cap_cmim w=12.9u l=12.9u  ; Cs unit, N side
+
+* Cfb, 4 units of the same 250 fF a side: Cs/Cfb = 1
+xcf1 GP OUTP cap_cmim w=12.9u l=12.9u  ; Cfb unit, P side
+xcf2 GP OUTP cap_cmim w=12.9u l=12.9u  ; Cfb unit, P side
+xcf3 GP OUTP cap_cmim w=12.9u l=12.9u  ; Cfb unit, P side
+xcf4 GP OUTP cap_cmim w=12.9u l=12.9u  ; Cfb unit, P side
+xcf5 GN OUTN cap_cmim w=12.9u l=12.9u  ; Cfb unit, N side
+xcf6 GN OUTN cap_cmim w=12.9u l=12.9u  ; Cfb unit, N side
+xcf7 GN OUTN cap_cmim w=12.9u l=12.9u  ; Cfb unit, N side
+xcf8 GN OUTN cap_cmim w=12.9u l=12.9u  ; Cfb unit, N side
+
+* amplifier and its common-mode loop
+xota  VDD VSS VIP VIN OUTN OUTP VCTL VBN VBNC VBP VBPC ota
 xcmfb VDD VSS OUTN OUTP VCM VCMFB P1 P2 WAKE VBN VBNC VBP VBPC cmfb
 
-* hold-loop compensation: with the next stage's 2 pF alone the hold loop (beta ~0.9) crossed at
-* ~45 MHz with 62 deg at tt and 31 deg at slow, near the OTA's boost doublet; 5 pF more per
-* output brings the slow-corner crossover to ~11 MHz and its margin to ~62 deg (loops bench)
+* compensation: the hold and RS loops (beta 0.9 and 1) cross near the OTA's boost doublet at
+* slow with the next stage's 2 pF alone; 5 pF more per output moves them down
 xccp OUTP VSS cap_cmim w=57.7u l=57.7u  ; 5.0 pF, OUTP
 xccn OUTN VSS cap_cmim w=57.7u l=57.7u  ; 5.0 pF, OUTN
+
 * estimated wire loads
-cw_gp GP   VSS 5f  ; estimated wire load, OTA input (virtual ground)
-cw_gn GN   VSS 5f  ; estimated wire load, OTA input (virtual ground)
-cw_ap ap   VSS 5f  ; estimated wire load, sampling plate
-cw_an an   VSS 5f  ; estimated wire load, sampling plate
-cw_op OUTP VSS 10f ; estimated wire load, output to the next stage and wcomp
-cw_on OUTN VSS 10f ; estimated wire load, output to the next stage and wcomp
+cw_gp GP   VSS 5f   ; virtual ground
+cw_gn GN   VSS 5f
+cw_ip VIP  VSS 3f   ; OTA gate
+cw_in VIN  VSS 3f
+cw_ap ap   VSS 5f   ; input plate
+cw_an an   VSS 5f
+cw_bp bp   VSS 5f   ; Cs plate to the virtual ground
+cw_bn bn   VSS 5f
+cw_op OUTP VSS 10f  ; output to the next stage and wcomp
+cw_on OUTN VSS 10f
 .ends sh
