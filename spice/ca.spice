@@ -32,10 +32,10 @@ xrs2p fbn p1b VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * slow. A switch shorts it in P2, because its noise would otherwise reach the sampled output.
 xrlp CAP ncp VSS rppd w=2u l=80u  ; ~10 kohm
 xrln CAN ncn VSS rppd w=2u l=80u  ; ~10 kohm
-xbl1n CAP P2 ncp VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.36p ps=11.4u pd=5.36u  ; TG ~0.3 kohm: shorts the rppd in P2
-xbl1p CAP p2b ncp VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.06p ad=2.72p ps=22.1u pd=11.4u  ; TG pmos 2x
-xbl2n CAN P2 ncn VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.36p ps=11.4u pd=5.36u  ; as xbl1n
-xbl2p CAN p2b ncn VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.06p ad=2.72p ps=22.1u pd=11.4u  ; as xbl1p
+xbl1n CAP P2 ncp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG ~1.5 kohm: shorts the rppd in P2
+xbl1p CAP p2b ncp VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG pmos 2x
+xbl2n CAN P2 ncn VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xbl1n
+xbl2p CAN p2b ncn VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xbl1p
 xcnp ncp VSS cap_cmim w=44.7u l=44.7u  ; 3.0 pF, CAP
 xcnn ncn VSS cap_cmim w=44.7u l=44.7u  ; 3.0 pF, CAN
 

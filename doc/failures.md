@@ -127,3 +127,20 @@ block bench kept outside the repository while the block was designed, named as s
     bottom-plate tracks ran the whole width with FBP beside FBN (209 fF of coupling). Fix: trunks
     span only their pins and the tracks are ordered so that FBP and FBN never run side by side:
     1661 fF, 1845 fF after the matched pairs were split A B B A (`signoff run signoff/core.toml`).
+
+## Correlated double sampler and its loads (spice/sh.spice, spice/ca.spice)
+32. Noise, attempt 3 of 3 (correlated double sampler): the sense node's kT/C, the autozero noise
+    and the Cf reset noise now sit in the reset level that the S&H subtracts. With the 3 pF
+    loads direct on CAP/CAN the estimate was 0.81 mV rms at tt (noise bench, schematic).
+33. With the 3 pF loads direct on CAP/CAN the CA autozero loop (beta 1) had 59.4 deg at tt and
+    29.7 deg at slow (loops bench, now opened at the real ports). Cause: the first cut's loads
+    hung behind a P1 switch whose resistance made a zero near the crossover; wired direct, that
+    zero was gone. A series rppd brings it back: 24, 39 and 68 deg at slow for about 0.7, 2.8
+    and 10 kohm (loops bench at slow, l = 5, 22 and 80 um).
+34. The 10 kohm rppd raised the noise estimate to 1.26 mV at tt, because its thermal noise and
+    the wider band it leaves reach CAP/CAN in P2 (noise bench, tt). Fix: a switch shorts the
+    rppd in P2, so the load is direct while the sample is taken and the zero is there in P1.
+35. With a 0.3 kohm bypass switch (8/16 um) the channel transient stopped at 15.63 us at tt
+    ("timestep too small", at the first RS fall and PEX rise). Fix: the bypass switch sized as
+    the other load switches (2/4 um, ~1.5 kohm).
+    The bypass at ~1.5 kohm leaves 1.10 mV at tt (noise bench, schematic).
