@@ -144,3 +144,20 @@ block bench kept outside the repository while the block was designed, named as s
     ("timestep too small", at the first RS fall and PEX rise). Fix: the bypass switch sized as
     the other load switches (2/4 um, ~1.5 kohm).
     The bypass at ~1.5 kohm leaves 1.10 mV at tt (noise bench, schematic).
+
+## Reset-sample phase (spice/clkgen.spice)
+36. RS was 1.02 us at slow_cap with a balanced Schmitt detector. Cause: its trip point rose at
+    ss cold on top of the rppd's wcs value. Fix: a detector whose PMOS are 20 times its NMOS,
+    so the trip follows VDD - |Vtp| and partly cancels the rppd corners, and 3 pF in place of
+    4 pF: 0.555 us (fast_cap) to 0.873 us (slow_cap) over the five corners and the five
+    crossings (a clock-only deck kept outside the repository while the block was designed).
+37. RS fall to PEX rise was 19 ns at ff -40 C. Fix: the second delay stage lengthened to
+    7.5 um: 26.9 ns worst.
+38. The clock deck stopped with "timestep too small" at p2e0 at tt. Cause: wrong junction areas
+    on the new Schmitt devices. Fix: areas per the kit's formula.
+39. The channel's output settling read 4.31 us at tt. Cause: the measure, not the circuit: the
+    0.4 mV step that the opening switches leave fell after the old window. Fix: the output is
+    judged at the end of P2, and the step is printed apart as hold_step_mv (channel bench).
+40. P2E rising with P2 let the S&H's virtual ground jump (by ~0.86 of the last held value) when
+    RS closed, which would have kicked the CA through Cs and brought back D1's memory. Fix: P2E
+    rises 0.15 to 0.22 us after P2 on a second, shorter rppd ramp, and still falls first.
