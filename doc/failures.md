@@ -161,3 +161,14 @@ block bench kept outside the repository while the block was designed, named as s
 40. P2E rising with P2 let the S&H's virtual ground jump (by ~0.86 of the last held value) when
     RS closed, which would have kicked the CA through Cs and brought back D1's memory. Fix: P2E
     rises 0.15 to 0.22 us after P2 on a second, shorter rppd ramp, and still falls first.
+
+## Open: the first whole run on the correlated double sampler
+41. A clean-clone `.ci/run` of commit 8cbd028 stopped several transients with "timestep too
+    small". The stops were in the channel bench at slow (5.78 us) and slow_cap (15.86 us), in
+    the wakeup bench at slow (55.79 us) and slow_cap (75.86 us), and in the selftest bench at
+    tt (45.17 us), slow (45.78 us) and slow_cap (5.82 us). Each stop falls 0.17 to 0.87 us
+    after a CLK fall: at P2E's delayed rise, or at RS's fall and PEX's rise, the two slow
+    rppd ramps and their detectors in clkgen. The single channel run at tt passed the same
+    edges. Cause not found yet; the next step is to look at the detector stages' edge rates
+    and at the 10 kohm load rppd, which stopped a channel run at an RS fall without its
+    bypass (entry 35). Those rows fail until then.
