@@ -2,10 +2,11 @@
 
 * The real ca and sh are opened at their ports (OTA gates apart from the sense or virtual-ground
 * nodes, sink gates apart from the CMFB outputs) by Middlebrook's double injection. Each run
-* freezes one phase as DC levels and injects into one block only, so that one loop's injection
-* does not reach another's measurement. The 1e12 H inductors and behavioural sources are DC-only
+* freezes one phase as DC levels and injects into one block and one loop only, so that one loop's
+* injection does not reach another's measurement (a differential injection of 1 V with a loop
+* gain of 1e4 puts tenths of a volt of common mode on the outputs through a 1e-4 imbalance). The 1e12 H inductors and behavioural sources are DC-only
 * operating-point aids for the switched-capacitor nodes; they are open at every AC frequency.
-.param vi=1 ii=0 ica=1 ish=0 p1v=0 p1ev=0 p2v=1 p2ev=1 rsv=1
+.param vi=1 ii=0 vc=0 ic=0 ica=1 ish=0 p1v=0 p1ev=0 p2v=1 p2ev=1 rsv=1
 .include benches/blocks.inc
 
 * supplies, references and bias
@@ -40,8 +41,8 @@ vprp vip sp dc 0 ac {vi*ica}
 iprp 0 vip dc 0 ac {ii*ica}
 vprn vin sn dc 0 ac {-vi*ica}
 iprn 0 vin dc 0 ac {-ii*ica}
-vprc vctl vcmfb dc 0 ac {vi*ica}
-iprc 0 vctl dc 0 ac {ii*ica}
+vprc vctl vcmfb dc 0 ac {vc*ica}
+iprc 0 vctl dc 0 ac {ic*ica}
 bfix fix 0 v=v(vbn)+(v(cap)+v(can))/2-v(vcm)
 lfix fix vcmfb 1e12
 lazp can sp 1e12
@@ -53,8 +54,8 @@ vsp sip gp dc 0 ac {vi*ish}
 isp 0 sip dc 0 ac {ii*ish}
 vsn sin gn dc 0 ac {-vi*ish}
 isn 0 sin dc 0 ac {-ii*ish}
-vsc shctl shcf dc 0 ac {vi*ish}
-isc 0 shctl dc 0 ac {ii*ish}
+vsc shctl shcf dc 0 ac {vc*ish}
+isc 0 shctl dc 0 ac {ic*ish}
 bshfix shfix 0 v=v(vbn)+(v(outp)+v(outn))/2-v(vcm)
 lshfix shfix shcf 1e12
 lshp outp gp 1e12
@@ -118,17 +119,17 @@ foreach name $names
     alterparam ish = 1
   end
 
-  * voltage injection, then current injection
+  * voltage injection, then current injection: differential, then common mode
+  alterparam vc = 0
+  alterparam ic = 0
   alterparam vi = 1
   alterparam ii = 0
   reset
   ac dec 20 1 1g
   if $bl = 1
     let tvd = -(v(sp)-v(sn))/(v(vip)-v(vin))
-    let tvc = -v(vcmfb)/v(vctl)
   else
     let tvd = -(v(gp)-v(gn))/(v(sip)-v(sin))
-    let tvc = -v(shcf)/v(shctl)
   end
   let again = (v(gop)-v(gon))/(v(gip)-v(gin))
   set vplot = $curplot
@@ -139,41 +140,70 @@ foreach name $names
   if $bl = 1
     let nid = i(vprp)-i(vprn)
     let did = 2-i(vprp)+i(vprn)
-    let nic = i(vprc)
-    let dic = 1-i(vprc)
   else
     let nid = i(vsp)-i(vsn)
     let did = 2-i(vsp)+i(vsn)
+  end
+  set iplot = $curplot
+  alterparam ii = 0
+  alterparam vc = 1
+  reset
+  ac dec 20 1 1g
+  if $bl = 1
+    let tvc = -v(vcmfb)/v(vctl)
+  else
+    let tvc = -v(shcf)/v(shctl)
+  end
+  set cplot = $curplot
+  alterparam vc = 0
+  alterparam ic = 1
+  reset
+  ac dec 20 1 1g
+  if $bl = 1
+    let nic = i(vprc)
+    let dic = 1-i(vprc)
+  else
     let nic = i(vsc)
     let dic = 1-i(vsc)
   end
-  let td = loopt({$vplot}.tvd, nid, did)
-  let tc = loopt({$vplot}.tvc, nic, dic)
+  let td = loopt({$vplot}.tvd, {$iplot}.nid, {$iplot}.did)
+  let tc = loopt({$cplot}.tvc, nic, dic)
   let md = db(td)
   let mc = db(tc)
-  let pd = 180 + cph(td)*180/pi
-  let pc = 180 + cph(tc)*180/pi
+  * phase margin: the distance of T's phase from -180 deg, its phase wrapped into [-180, 180)
+  let phd = cph(td)*180/pi
+  let phc = cph(tc)*180/pi
+  let pd = 180 - abs(phd - 360*floor((phd + 180)/360))
+  let pc = 180 - abs(phc - 360*floor((phc + 180)/360))
 
-  * measure, each checked for success
+  * measure at the first and the last falling crossing (a loop that the hold phase's parallel
+  * common-mode path keeps below 0 dB at low frequency crosses more than once), the worse
+  * margin printed with the last crossing's frequency; each measure checked for success
   let fd = -1
   let fc = -1
-  let pmd = -1000
-  let pmc = -1000
-  meas ac fd when md=0 fall=1
-  meas ac pmd find pd when md=0 fall=1
-  meas ac fc when mc=0 fall=1
-  meas ac pmc find pc when mc=0 fall=1
+  let pmd1 = -1000
+  let pmd2 = -1000
+  let pmc1 = -1000
+  let pmc2 = -1000
+  meas ac fd when md=0 fall=last
+  meas ac pmd1 find pd when md=0 fall=1
+  meas ac pmd2 find pd when md=0 fall=last
+  meas ac fc when mc=0 fall=last
+  meas ac pmc1 find pc when mc=0 fall=1
+  meas ac pmc2 find pc when mc=0 fall=last
+  let pmd = min(pmd1, pmd2)
+  let pmc = min(pmc1, pmc2)
 
   * print a loop only with negative feedback (T real and positive at 10 Hz)
   let rd = real(td[10])
   let rc = real(tc[10])
-  if ( rd > 0 & fd > 0 & pmd > -1000 )
+  if ( rd > 0 & fd > 0 & pmd1 > -1000 & pmd2 > -1000 )
     echo "pm_deg = $&pmd"
     echo "pm_{$name}_deg = $&pmd"
     let fm = fd/1e6
     echo "fc_{$name}_mhz = $&fm"
   end
-  if ( rc > 0 & fc > 0 & pmc > -1000 )
+  if ( rc > 0 & fc > 0 & pmc1 > -1000 & pmc2 > -1000 )
     echo "pm_cm_deg = $&pmc"
     echo "pm_cm_{$name}_deg = $&pmc"
     let fm = fc/1e6

@@ -172,3 +172,15 @@ block bench kept outside the repository while the block was designed, named as s
     edges. Cause not found yet; the next step is to look at the detector stages' edge rates
     and at the 10 kohm load rppd, which stopped a channel run at an RS fall without its
     bypass (entry 35). Those rows fail until then.
+
+42. The whole run read stability_cm as -63.6 deg at tt, for the S&H's common-mode loop in hold.
+    Cause: the loops bench, not the circuit. The differential and common-mode injections ran
+    together, and a 1 V differential injection with a loop gain of 1e4 put tenths of a volt of
+    common mode on the outputs through a 1e-4 imbalance. The hold phase also leaves the CMFB
+    loop below 0 dB at low frequency (the virtual ground floats with the outputs, so the input
+    pair is a second common-mode path), so the first falling crossing sat at 155 Hz, and the
+    continuous phase wrapped past 360 deg. Fix: one injection a run, the margin taken as the
+    distance of T's wrapped phase from -180 deg at the first and the last falling crossing,
+    the worse printed. Hold now reads 81.7 deg differential and 104.6 deg common mode at tt
+    (loops bench, schematic, `signoff sim signoff/flacap.toml loops --corner tt`).
+
