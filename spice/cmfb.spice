@@ -1,24 +1,4 @@
-* cmfb: switched-capacitor common-mode feedback for the Flacap OTA
-* (IHP SG13G2, sg13_lv devices, cap_cmim capacitors).
-*
-* Sense caps Ca (one per output, shared control-side plate bt) sit between
-* the outputs and the control node VCMFB; refresh caps Cb sit between VCM and
-* the bias reference VBN in P1 and in parallel with Ca in P2. In steady state
-* each cap holds VCM - VBN, so VCMFB = VBN + (Vocm - VCM): the output common
-* mode settles where the OTA's sinks need VCMFB (VBN by design), i.e. at VCM.
-* Normal refresh ratio Cb/(Ca+Cb) = 1/2 per period.
-*
-* WAKE (design review R3): while WAKE is high the sense caps are charged
-* straight across VCM and VBN in every P2, while Cb alone senses; in P1 the
-* freshly charged Ca senses again while Cb is recharged. Each cap that senses
-* has just been set to VCM - VBN (ping-pong, refresh ratio 1), so the common
-* mode is right from the first P2 after power-down.
-*
-* Ca = Cb = 100 fF: CM loop divider 200 fF / (200 fF + ~1 pF of sink gates)
-* still gives a CM loop of several MHz; differential load on each output
-* 200 fF in P2 (within the ~1.5 pF budget of the charge amplifier).
-* All switches are transmission gates; local gates make the complements and
-* WAKE.P2. VBNC, VBP, VBPC are not used (ports kept per the interface).
+* cmfb: switched-capacitor common-mode feedback
 
 .subckt cmfb VDD VSS VOP VON VCM VCMFB P1 P2 WAKE VBN VBNC VBP VBPC
 

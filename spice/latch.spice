@@ -1,35 +1,8 @@
-* latch: 4-input StrongARM dynamic latch followed by a NAND SR latch.
-*
-* Q = 1 when (INP - INN) > (REFP - REFN), decided at the rising edge of STB and
-* held by the SR latch while STB is low (the dynamic latch precharges).
-*
-* Two equal NMOS input pairs share the tail, so the signal pair and the
-* reference pair have the same gm (gm ratio 1, design-review R6). With the
-* reference taps centred on the output common mode (both at 0.54 V) the
-* balance  f(c+a) + f(c-b) = f(c-a) + f(c+b)  holds at a = b for any device
-* law f, so the threshold equals REFP - REFN without a gain error.
-*
-* Offset (Pelgrom, kit: sigma(dVth) = 3.9 mV*um / sqrt(W*L) per nmos device,
-* 2.2 mV*um per pmos device): the four input devices add in rms,
-* sigma = 2 * 3.9 / sqrt(32) = 1.4 mV; the cross-coupled pairs are divided by
-* the integration gain (~1.5) and are sized to add about as much again.
-* 30-sample fixed-seed mismatch run at tt: sigma 2.5 mV, 3 sigma 7.5 mV
-* (budget 8 mV).
-*
-* Evaluation (STB high): the tail pulls the common source down, the input
-* devices discharge DP/DN from VDD; the faster side brings its cross-coupled
-* nmos on first and X/Y regenerate to the rails. After the decision no static
-* path remains (one of DP/DN sits at VSS with its upper nmos off).
-* Precharge (STB low): DP, DN, X, Y to VDD, tail off, no static current.
-* X falls when INP + REFN wins, so X low sets Q (NAND SR latch behind two
-* inverters, active low).
-*
-* Nodes: t tail, dp/dn input-pair drains, x/y regenerative outputs,
-* xb/yb, xs/ys buffered copies, qb the SR latch's complement.
-*
-* RSTB (active low) clears the SR latch to Q = 0: qb's gate is a NAND3 with RSTB. Without it
-* the cross-coupled NANDs come out of power-up (and the DC operating point) at their
-* metastable point, both outputs near 0.58 V, drawing ~15 uA each until a first strobe.
+* latch: StrongARM latch with a NAND SR latch
+
+* Clear the SR latch with RSTB at power-up: without it the cross-coupled NANDs start at their
+* metastable point, both outputs near 0.58 V, drawing ~15 uA each until the first strobe.
+
 .subckt latch VDD VSS INP INN REFP REFN STB RSTB Q
 * tail switch: wide and short so the common source reaches VSS within ~100 ps
 xm0  t    STB  VSS VSS sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail switch, 4u x 0.13u: common source to VSS in ~0.1 ns

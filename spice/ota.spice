@@ -1,27 +1,4 @@
-* ota: fully differential folded-cascode OTA, NMOS input, for the charge
-* amplifier and the sample-and-hold of Flacap (IHP SG13G2, sg13_lv devices).
-*
-*   VOP - VON = +A (VIP - VIN); input and output common mode 0.54 V;
-*   output common mode set by the sinks' gate VCMFB (switched-capacitor CMFB,
-*   nominal VCMFB = VBN).
-*
-* Currents at tt (bias unit I0 = 5 uA on every line): tail 16 I0 = 80 uA,
-* PMOS sources 12 I0 = 60 uA a side, output branches 60 - 40 = 20 uA a side,
-* boost amplifiers 2 x 0.5 I0; ~120 uA in all (tt; the bias tracks gm, so
-* ~70 uA at slow and ~180 uA at fast).
-*
-* Gain: A = gm1 * (Rp || Rn). The PMOS side sees the fold node, which the
-* input cascodes (gate VBNC) isolate from the input pair's low ro, times the
-* PMOS cascode's gm*ro (~140): Rp ~ 9 MOhm. NMOS intrinsic gain is only
-* ~30 on this kit, so the NMOS cascodes are regulated (gain-boosted, the
-* regulated cascode): a common-source boost device xmb senses the sink drain
-* x and drives the cascode gate g, which holds x at Vgs(xmb): 0.23 V at tt,
-* 0.28 V at slow, 0.19 V at fast, above the sink's Vdsat and low enough for
-* the 0.36 V output floor. Rn ~ 25 x 30 x ro(sink) >> Rp.
-* gm1 ~ 0.85 mS: A ~ 80 dB at tt, ~78 dB at slow and fast.
-*
-* Junction areas per the kit's formula (sg13g2_moslv_mod.lib) for ng fingers.
-* In power-down VBN = VBNC = VSS and VBP = VBPC = VDD: every branch is off.
+* ota: fully differential folded-cascode OTA
 
 .subckt ota VDD VSS VIP VIN VOP VON VCMFB VBN VBNC VBP VBPC
 

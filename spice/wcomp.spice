@@ -1,35 +1,9 @@
-* wcomp: window comparator of the self-test.
-*
-* LO = 1 when (INP - INN) > 192 mV, HI = 1 when (INP - INN) > 288 mV, with INP
-* and INN exchanged when SWAP (for the -40 fF step). Each output is held by
-* the NAND SR latch inside its latch until the next strobe.
-*
-* Ladder: 75 equal rppd units on VREF (0.9 V, 12 mV a unit); taps at 33, 37,
-* 53, 57 units from the bottom give 0.396, 0.444, 0.636, 0.684 V, so both
-* reference pairs are centred on VCM = 0.54 V = 0.6 VREF like the signal
-* (design-review R6): LO compares with t53 - t37 = 16/75 VREF = 192 mV, HI with
-* t57 - t33 = 24/75 VREF = 288 mV. Unit 1u x 14u (~4 kohm): 75 units take
-* ~3 uA from VREF, and only while STEN (series pmos at the top).
-*
-* Control (design-review R4, R5): STEN and SWAP pass a latch transparent only
-* while P1 is high, so they change in the hold phase and stay put while the
-* strobe is high; the strobe STB = PSTB and STEN, so with STEN low the latches
-* stay precharged and the ladder is open: no static current.
-*
-* Kickback: when the strobe rises, the latch's tail falls ~0.4 V and every
-* input device draws channel charge from its gate, more for a higher gate
-* voltage: the gate node steps down by an amount that depends on its voltage.
-* The four gates of each latch are therefore given the same source at the
-* instant of decision: a local cap of 0.5 pF per gate, fed through a high
-* resistance (taps: the ladder, 56-67 kohm; signal gates: 200 kohm of rppd
-* behind the swap gates, a separate node for each latch). All
-* four gates then see the same function of their voltage, and with both pairs
-* centred on 0.54 V the threshold stays at REFP - REFN. A plain low-impedance
-* feed on cp/cn (the swap gates alone, ~1.5 kohm) let cp/cn recover while the
-* taps did not: at 240 mV in, LO read 0 (first bench). The 200 kohm also keeps
-* the kick off the S&H output: with 50 kohm the held output moved 2 mV between
-* PSTB and the end of hold; the 100 ns recovery is well inside the hold.
-* While the latched STEN is low both latches are held cleared (LO = HI = 0, latch RSTB).
+* wcomp: window comparator of the self-test
+
+* Feed every latch gate through a high resistance into 0.5 pF: the four gates of a latch then
+* take the same kickback at the strobe, so the threshold stays at REFP - REFN. A low-impedance
+* feed on the signal gates alone made LO read 0 at 240 mV in.
+
 .subckt wcomp VDD VSS VREF INP INN STEN SWAP PSTB P1 LO HI
 
 * ---- local clock complement
