@@ -36,6 +36,9 @@ xmn3 n1 Y VDD VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd
 xmp1 p1 A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                     ; stack, 20x N: the trip follows VDD - |Vtp|, which offsets the rppd corners
 xmp2 Y A p1 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; stack
 xmp3 p1 Y VSS VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                  ; weak feedback
+* Load the output with 20 fF: with only its gate loads it snapped so fast that the channel's
+* transients stopped with "timestep too small" at the trip (slow corner); it adds ~0.3 ns.
+xcy Y VSS cap_cmim w=3.6u l=3.6u                                                                         ; ~20 fF
 .ends cg_st
 
 .subckt cg_dly Y A VDD VSS l=4u

@@ -162,7 +162,7 @@ block bench kept outside the repository while the block was designed, named as s
     RS closed, which would have kicked the CA through Cs and brought back D1's memory. Fix: P2E
     rises 0.15 to 0.22 us after P2 on a second, shorter rppd ramp, and still falls first.
 
-## Open: the first whole run on the correlated double sampler
+## The first whole run on the correlated double sampler
 41. A clean-clone `.ci/run` of commit 8cbd028 stopped several transients with "timestep too
     small". The stops were in the channel bench at slow (5.78 us) and slow_cap (15.86 us), in
     the wakeup bench at slow (55.79 us) and slow_cap (75.86 us), and in the selftest bench at
@@ -183,4 +183,18 @@ block bench kept outside the repository while the block was designed, named as s
     distance of T's wrapped phase from -180 deg at the first and the last falling crossing,
     the worse printed. Hold now reads 81.7 deg differential and 104.6 deg common mode at tt
     (loops bench, schematic, `signoff sim signoff/flacap.toml loops --corner tt`).
+
+43. Entry 41's stops, found. The transients stopped at the trip of clkgen's Schmitt stages on
+    the RS and P2E ramps, and once in a long-L delay stage. At the slow corner VDD (1.08 V) is
+    about Vtn + |Vtp| at -40 C, so a gate on a slow ramp has both stacks off for a while; its
+    output and the PMOS stack's middle node float and the ramp couples them 10 to 150 mV above
+    VDD, which flips the Vds of an off PMOS. Newton then failed at every step size ("cause
+    unrecorded"). The stops moved from edge to edge with any change of options (itl4, trap,
+    reltol, gmin), and ideal resistors in place of the rppd did not remove them. A clkgen
+    alone at slow ran through. Fix: 20 fF (cap_cmim) on each Schmitt output, and a 10 ns
+    maximum step on the transients, so the solver meets the trip in small steps. Neither alone
+    was enough: the 20 fF with 50 ns steps still stopped the channel at slow (55.2 us) and
+    slow_cap (35.9 us); 10 ns steps alone stopped it at slow (15.2 us). Together they ran the
+    channel at slow and fast_cap and eight offset samples at tt through (single runs,
+    `signoff sim` with the step set in a copy of each bench).
 
