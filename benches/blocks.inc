@@ -1,6 +1,7 @@
-* The Flacap levels above the leaf cells, for the channel decks. signoff supplies the leaf
-* cells (bias, ota, cmfb, drv, clkgen, latch) from signoff/flacap.toml; these files include
-* nothing themselves.
+* Flacap levels above the leaf cells
+
+* signoff supplies the leaf cells (bias, ota, cmfb, drv, clkgen, latch, ca_core) and drops this
+* file's own copy of ca_core, so the decks simulate the extracted core.
 .include spice/ca_core.spice
 .include spice/ca.spice
 .include spice/sh.spice

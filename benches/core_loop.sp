@@ -37,8 +37,6 @@ cpp sp 0 1p
 cpn sn 0 1p
 
 * charge amplifier, loops open at its ports
-* ca.spice still adds 30 fF of estimated core wiring on top of the extraction, less than 1 % of
-* each sense node's capacitance, so the loop moves by less than 1 %.
 xca vdd 0 vcm sp sn vip vin exb tp tn cap can lo lo hi lo vbn vbnc vbp vbpc vcmfb vctl ca
 
 * differential probes (+ on the OTA gate side) and common-mode probe (+ on the sink gate)

@@ -29,13 +29,16 @@ set splitDevices {ota.xm1 ota.xm2 ota.xm1c ota.xm2c ota.xm3 ota.xm4 ota.xm5 ota.
 # Column pattern of the capacitor array (P columns hold SP units)
 set arrayPattern {P N N P P N N P P N N P}
 set arrayPitch 5.0
-set unitSide 2.53
+
+# The unit is drawn at 2.50 um (9.78 fF) so that, with about 0.23 fF from its own top-plate
+# metal to its bottom plate, it is 10 fF in the extraction
+set unitSide 2.50
 
 # Bottom-plate nets dealt from the array centre outward
 set dealP {TP 2 FBP 15 EXB 50 spare 5}
 set dealN {TN 2 FBN 15 EXB 50 spare 5}
-# Track order keeps FBP and FBN apart, with VSS and the grounded EXB/TP/TN between them
-set trackNets {FBP EXB TP VSS TN FBN}
+# Track order keeps FBP and FBN apart and gives each the same neighbour, its own Ct plate
+set trackNets {FBP TP EXB VSS TN FBN}
 
 # Drawing helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -384,12 +387,8 @@ rect metal4 [expr {$arrayVssColumn - 0.15}] [expr {$yStrap - 0.15}] [expr {$xs +
 cut via3 $xs $yStrap 0.1
 cut via3 $arrayVssColumn $yStrap 0.1
 
-# Top plates: TopMetal1 column strips, a dummy ring and TopMetal2 buses
+# Dummy ring top plates on TopMetal1
 set padHalf 0.82
-for {set i 1} {$i <= 12} {incr i} {
-    set xu [unitX $i]
-    rect metal6 [expr {$xu - $padHalf}] [unitY 1] [expr {$xu + $padHalf}] [unitY 12]
-}
 rect metal6 [expr {[unitX 0] - $padHalf}] [expr {[unitY 0] - $padHalf}] [expr {[unitX 13] + $padHalf}] [expr {[unitY 0] + $padHalf}]
 rect metal6 [expr {[unitX 0] - $padHalf}] [expr {[unitY 13] - $padHalf}] [expr {[unitX 13] + $padHalf}] [expr {[unitY 13] + $padHalf}]
 rect metal6 [expr {[unitX 0] - $padHalf}] [unitY 0] [expr {[unitX 0] + $padHalf}] [unitY 13]
@@ -407,15 +406,20 @@ square metal4 $xs $yc 0.2
 cut via3 $xs $yc 0.1
 rect metal3 [expr {$xs - 0.15}] [expr {$yc - 0.15}] [expr {$xs + 0.15}] $yStrap
 
-foreach side {P N} row {12 1} net {SP SN} {
-    set yb [unitY $row]
-    rect metal7 [expr {[unitX 1] - 1.25}] [expr {$yb - 1.25}] [expr {[unitX 12] + 1.25}] [expr {$yb + 1.25}]
+# Top plates: a TopMetal2 strip on each column and a bus over the ring row
+# Each unit rises to TopMetal2 through its own TopVia2, because a TopMetal1 strip over the
+# bottom plates' margins added 0.37 fF to every unit (5.5 fF to Cf).
+foreach side {P N} net {SP SN} yBus [list [unitY 13] [unitY 0]] yEnd [list [unitY 1] [unitY 12]] {
     for {set i 1} {$i <= 12} {incr i} {
-        if {[lindex $arrayPattern [expr {$i - 1}]] eq $side} {
-            cut via6 [unitX $i] $yb 0.95
+        if {[lindex $arrayPattern [expr {$i - 1}]] ne $side} continue
+        set xu [unitX $i]
+        rect metal7 [expr {$xu - 1.0}] [expr {min($yEnd, $yBus) - 1.0}] [expr {$xu + 1.0}] [expr {max($yEnd, $yBus) + 1.0}]
+        for {set j 1} {$j <= 12} {incr j} {
+            if {[dict get $assignment $i,$j] ne "spare"} { cut via6 $xu [unitY $j] 0.95 }
         }
     }
-    pin $net metal7 [unitX 1] $yb
+    rect metal7 [expr {[unitX 1] - 1.0}] [expr {$yBus - 1.0}] [expr {[unitX 12] + 1.0}] [expr {$yBus + 1.0}]
+    pin $net metal7 [unitX 1] $yBus
 }
 
 # Label the ports on the channel trunks

@@ -47,11 +47,5 @@ xfb2p fbn p2b CAP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 
 cw_cap CAP VSS 5f  ; estimated wire load (CDS switches)
 cw_can CAN VSS 5f  ; estimated wire load
-* The core's own wiring, while the channel simulates ca_core's schematic; these four go when
-* the channel takes the extracted core, which carries its real wiring.
-cw_sp SP VSS 10f   ; estimated wire load, virtual ground
-cw_sn SN VSS 10f   ; estimated wire load, virtual ground
-cw_fbp fbp VSS 5f  ; estimated wire load, Cf plate
-cw_fbn fbn VSS 5f  ; estimated wire load, Cf plate
 
 .ends ca

@@ -37,6 +37,19 @@ cascode gate, which holds the drain at the boost device's Vgs (0.23 V at tt, 0.2
 0.19 V at fast), above the sink's Vdsat and low enough for the 0.36 V output floor. The OTA's
 DC gain is about 80 dB at tt and 78 dB at slow and fast. In power-down every branch is off.
 
+## Charge-amplifier core
+
+Every capacitor of the array is a whole number of one cap_cmim unit, so each ratio is a ratio
+of whole units: per side, Cf is 15 units (SP to FBP), Ccc 50 units (SP to EXB) and Ct 2 units
+(SP to TP). Top plates are on the sense nodes and bottom plates on the driven nodes. The unit is
+drawn at 2.50 um, which is 9.78 fF on the schematic and 10 fF in the extraction, because its own
+top-plate metal adds about 0.23 fF to its bottom plate. `layout/ca_core.tcl` places the units
+common-centroid inside a ring of shorted dummies tied to VSS, and each unit rises to a
+TopMetal2 strip through its own TopVia2: a TopMetal1 strip over the bottom plates' margins added
+0.37 fF to every unit. The input pair, mirrors and cascodes are placed A B B A. SP and SN are
+ports apart from the OTA gates VIP and VIN, and VCMFB apart from VCTL, so that the level above
+joins them and a loop bench can open the loops there.
+
 ## Common-mode feedback
 
 The CMFB is switched-capacitor. Sense caps Ca (100 fF, one per output) sit between the outputs

@@ -198,3 +198,11 @@ block bench kept outside the repository while the block was designed, named as s
     channel at slow and fast_cap and eight offset samples at tt through (single runs,
     `signoff sim` with the step set in a copy of each bench).
 
+44. On the extracted core the channel read 5.848 mV/fF and 3.49 % FS at tt (channel bench with
+    ca_core listed as an extracted cell). Cause: each unit's TopMetal1 strip ran over the
+    bottom plates' margins and added 0.37 fF to every unit: 5.5 fF on Cf and 18 fF on each
+    Ccc. Fix: each unit rises to a TopMetal2 strip through its own TopVia2, and the unit is
+    drawn at 2.50 um so that it is 10 fF with its own wiring. Extracted Cf with its coupling is
+    now 150.05 fF a side, Ccc 500.9 fF; the channel reads 6.009 mV/fF and 0.73 % FS at tt on
+    the extracted core (`signoff sim`, channel, tt).
+
