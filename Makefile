@@ -5,6 +5,7 @@
 #   make wakeup-clock-stopped   the wake-up bench with the clock stopped in power-down (R3)
 #   make selftest-mismatch      30 mismatch samples of the self-test at typical (R6)
 #   make latch-offset           30 mismatch samples of one comparator latch's offset (R6)
+#   make -j3 crossings          each block's shortest bench at the five corner crossings (doc/crossings.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,7 +13,7 @@ SIM := signoff sim signoff/flacap.toml
 
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset clean
+.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings clean
 
 all: rtl
 
@@ -60,6 +61,37 @@ latch-offset:
 	  'cells = ["latch"]' 'schematic = "spice/{cell}.spice"' '[spice]' 'options = "method=gear reltol=1e-4 rshunt=1e12"' \
 	  '[[bench]]' 'name = "latch_offset"' 'deck = "benches/latch_offset.sp"' > build/latch_offset.toml
 	signoff sim build/latch_offset.toml latch_offset --corner tt --samples 30 --out build/latch_offset
+
+# The crossings are no corners of the specification, so their configuration is written to build/
+# (make test runs every signoff/*.toml). Cells (the extracted core among them) and options are
+# copied from signoff/flacap.toml.
+CROSS_CORNERS := ss_hot ff_low_vdd ff_cold ss_cold_rc_bcs ff_hot_rc_wcs
+CROSS_BENCHES := bias loops clock latch_offset selftest
+CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)/$(corner).log))
+
+crossings: rtl build/layout/ca_core.gds
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ printf '%s\n' 'include = "signoff/flacap.limits.toml"' 'name = "crossings"'; \
+	  awk '/^\[/ { keep = ($$0 == "[library]" || $$0 == "[spice]" || $$0 == "[[cell]]") } keep && !/^#/ && NF' signoff/flacap.toml; \
+	  printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nparams = {vref = 0.9}\n' \
+	    ss_hot ss 1.08 85  ff_low_vdd ff 1.08 85  ff_cold ff 1.32 -40; \
+	  printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\nparams = {vref = 0.9}\n' \
+	    ss_cold_rc_bcs ss 1.08 -40 bcs bcs bcs  ff_hot_rc_wcs ff 1.32 85 wcs wcs wcs; \
+	  for bench in $(CROSS_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; done; \
+	} > build/crossings/crossings.toml
+	$(MAKE) --no-print-directory $(CROSS_LOGS)
+	@failed=0; for log in $(CROSS_LOGS); do \
+	  echo "== $$log"; grep -E '^(row |[a-z_]+ [a-z_]+: |crossings: FAILED)' $$log || true; \
+	  if grep -q '^crossings: FAILED' $$log; then failed=1; fi; \
+	done; exit $$failed
+
+# One bench at one crossing; a failed run is marked in its log, so that the others still run.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "crossings: $(*D) at $(*F)"
+	signoff sim build/crossings/crossings.toml $(*D) --corner $(*F) --out build/crossings/$* > $@ 2>&1 \
+	  || echo "crossings: FAILED with exit $$?" >> $@
 
 clean:
 	rm -rf build spec

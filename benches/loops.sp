@@ -78,6 +78,18 @@ cgl1 gop 0 1.5p
 cgl2 gon 0 1.5p
 
 .control
+* the input pair's Vdsat at its quiescent point, from the open-loop OTA copy, for the channel
+* bench's lowest Vds through the PEX edges (edge_vds_min_mv)
+op
+let vdsat1 = @n.xog.xm1.nsg13_lv_nmos[vdss]
+let vds1 = @n.xog.xm1.nsg13_lv_nmos[vds]
+if ( vdsat1 > 0 & vds1 > vdsat1 )
+  let ota_vdsat_mv = vdsat1*1000
+  let ota_vds_mv = vds1*1000
+  print ota_vdsat_mv ota_vds_mv
+end
+setplot const
+
 * measure one loop pair: $name, then the differential and CM probes of the block injected
 * Ti = ni/di is kept as a fraction, because di is zero where the gate draws no current
 define loopt(tv, ni, di) (tv*ni - di)/(tv*di + ni + 2*di)

@@ -1,31 +1,29 @@
-* selftest: the self-test run by the sequencer (ST pulse), transistors with the RTL in Icarus
-*
-* Figures: step_mv twice, V(+40 fF) - V(0) and V(0) - V(-40 fF), from the held samples that the
-* sequencer reads; pass (1 when PASS is high at the end of the run, else 0); sh_change_mv, the
-* S&H output change from the PSTB rise to the end of hold (P1 fall), at the +40 fF read (R4).
-* The sensor sits at dC = 0; only the on-chip test capacitors inject.
-*
-* Timeline (CLK high = P1, rising edges at 10k us): PD for the first microsecond; RST_N pulsed
-* low from 0.5 to 2 us, as a tester resets the part (the RTL's reset acts on an event, so a level
-* held from time zero would be none); ST high from 3 to 15 us. The sequencer sees the
-* synchronised start at the 30 us edge and sets ZERO (sten up); each code set at an edge is
-* transferred in that period's P2, held in the next P1 and read at the second edge; so ZERO is
-* set at 30 us, +40 fF at 50 us, -40 fF at 70 us, and DONE rises at 90 us. Each held sample is
-* taken 14.9 us after the edge that set its code.
+* selftest: the self-test run by the sequencer, with the RTL in Icarus
 
 .include benches/blocks.inc
 .include benches/supplies.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
 
-vclk clks 0 pulse({vdd} 0 5u 2n 2n 4.998u 10u)
+* run CLK at 100 kHz after the supply ramp, P1 first
+vclk clks 0 pwl(0 0 {tramp} {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
 rclk clks clk 100
-vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+
+* hold PD until 1 us
+vpd pds 0 pwl(0 0 {tramp} {vdd} 1u {vdd} 1.002u 0)
 rpd pds pd 1k
-vrst rsts 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 2u 0 2.002u {vdd})
+
+* pulse RST_N low from 0.7 to 2 us, as a tester resets the part
+* The RTL resets on an event (a fall of RST_N or a CLK rise), so a level alone resets nothing.
+vrst rsts 0 pwl(0 0 {tramp} {vdd} 0.7u {vdd} 0.702u 0 2u 0 2.002u {vdd})
 rrst rsts rst_n 1k
+
+* start the self-test with ST from 3 to 15 us
+* The synchroniser sees it at the 10 and 20 us edges, so the sequencer sets ZERO at 30 us, +40 fF
+* at 50 us and -40 fF at 70 us, and DONE rises at 90 us.
 vst sts 0 pwl(0 0 3u 0 3.002u {vdd} 15u {vdd} 15.002u 0)
 rst sts st 1k
 
+* set the sensor to dC = 0, so that only the on-chip test capacitors inject
 ct ex sp 500f
 cb ex sn 500f
 cpp sp 0 1p
@@ -36,40 +34,68 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .save v(outp) v(outn) v(pass) v(done) v(xdut.inj) v(xdut.swap) v(xdut.sten) v(xdut.pstb) v(xdut.p1)
-.tran 50n 95u
+.tran 50n 95u 0 10n uic
 
 .control
 run
+
+* mark every measure missing until it succeeds, because a failed one keeps its old value
+define got(x) (x lt 1e98)
+foreach name tzero tpos tneg tdone vzero vpos vneg tstb tend vstb vend vpass
+  let $name = 1e99
+end
+
+* find the edges that set each code (the sequencer's buffered outputs)
 let vout = v(outp) - v(outn)
-* edges that set each code (the sequencer's buffered outputs)
 meas tran tzero when v(xdut.sten)=0.6 rise=1
 meas tran tpos when v(xdut.inj)=0.6 rise=1
 meas tran tneg when v(xdut.swap)=0.6 rise=1
 meas tran tdone when v(done)=0.6 rise=1
-let tz = tzero + 14.9e-6
-let tp = tpos + 14.9e-6
-let tn = tneg + 14.9e-6
-meas tran vzero find vout at=$&tz
-meas tran vpos find vout at=$&tp
-meas tran vneg find vout at=$&tn
-let step_up = (vpos - vzero)*1000
-let step_down = (vzero - vneg)*1000
-* S&H output from the strobe to the end of hold, at the +40 fF read (CLK fall 15 us after tpos)
-let tsa = tpos + 14e-6
-let tsb = tpos + 16e-6
-meas tran tstb when v(xdut.pstb)=0.6 rise=1 from=$&tsa to=$&tsb
-meas tran tend when v(xdut.p1)=0.6 fall=1 from=$&tsa to=$&tsb
-meas tran vstb find vout at=$&tstb
-meas tran vend find vout at=$&tend
-let sh_change_mv = abs(vend - vstb)*1000
+
+* read each code's held sample 14.9 us after the edge that set it
+if got(tzero)*got(tpos)*got(tneg)
+  let tz = tzero + 14.9e-6
+  let tp = tpos + 14.9e-6
+  let tn = tneg + 14.9e-6
+  meas tran vzero find vout at=$&tz
+  meas tran vpos find vout at=$&tp
+  meas tran vneg find vout at=$&tn
+end
+
+* follow the S&H output from the strobe to the end of hold at the +40 fF read
+if got(tpos)
+  let tsa = tpos + 14e-6
+  let tsb = tpos + 16e-6
+  meas tran tstb when v(xdut.pstb)=0.6 rise=1 from=$&tsa to=$&tsb
+  meas tran tend when v(xdut.p1)=0.6 fall=1 from=$&tsa to=$&tsb
+end
+if got(tstb)*got(tend)
+  meas tran vstb find vout at=$&tstb
+  meas tran vend find vout at=$&tend
+end
+
+* read PASS after DONE
 meas tran vpass find v(pass) at=94u
-let pass = vpass gt 0.6
-let step_mv = step_up
-print step_mv
-let step_mv = step_down
-print step_mv
-let done_us = tdone*1e6
-print pass sh_change_mv done_us
+
+* print each figure only when every measure that it needs succeeded
+if got(vzero)*got(vpos)*got(vneg)
+  let step_mv = (vpos - vzero)*1000
+  print step_mv
+  let step_mv = (vzero - vneg)*1000
+  print step_mv
+end
+if got(vpass)
+  let pass = vpass gt 0.6
+  print pass
+end
+if got(vstb)*got(vend)
+  let sh_change_mv = abs(vend - vstb)*1000
+  print sh_change_mv
+end
+if got(tdone)
+  let done_us = tdone*1e6
+  print done_us
+end
 quit
 .endc
 .end

@@ -1,14 +1,7 @@
-* Bench sensor and bench sources for the Flacap channel decks (included by the benches, not part of the IP).
-*
-* The sensor is the specification's: C_T = 500 fF + dC/2 from EX to SP, C_B = 500 fF - dC/2
-* from EX to SN, and 1 pF of parasitic capacitance from each of SP and SN to VSS. So that one
-* transient can step dC from sample to sample, each half is a fixed 470 fF plus four 15 fF trim
-* capacitors whose free plates an ideal bench switch puts on EX (part of the sense capacitor) or
-* on the sense node itself (shorted, carrying no charge). The trims move only while P1 holds
-* EX at 0 and the autozero holds SP/SN, so the charge that a move carries is absorbed there.
-* Controls TT1..TT4 and TB1..TB4 are bench PWL sources (1 = trim on EX) given by the deck.
-*
-* Ports of the subcircuit: EX SP SN VSS TT1 TT2 TT3 TT4 TB1 TB2 TB3 TB4
+* Flacap bench sensor
+
+* Each half is 470 fF plus four 15 fF trims, whose ideal bench switches put the free plate on EX
+* (control 1) or on its own sense node (0). Move the trims only in P1, while the autozero holds SP/SN.
 .subckt bench_sensor EX SP SN VSS TT1 TT2 TT3 TT4 TB1 TB2 TB3 TB4 cp=1p
 ct0 EX SP 470f
 cb0 EX SN 470f

@@ -1,29 +1,27 @@
-* wakeup: power-down, release, and the first good sample at dC = +60 fF (design-review R3)
-*
-* Figures: wakeup_us (PD release to the first held sample within 0.36 mV of the settled value,
-* the sample counted at the time it is read, 0.1 us before CLK falls in its hold), i_pd_ua
-* (mean VDD current over the last 10 us of power-down, from the transient), and settled_mv.
-* PD is held for 50 us and released at 50 us; the clock runs in power-down unless the
-* parameter clkstop = 1, which holds CLK high until 55 us (the clock-stopped run, a make target).
-* The settled value is the sample read at 94.9 us, 45 us after release; it counts only if the
-* sample before it agrees within 0.36 mV (else nothing is printed and the run fails).
-* The transient's step is at most 50 ns between clock edges.
+* wakeup: power-down, release and the first good sample at dC = +60 fF
 
 .param clkstop=0
 .include benches/blocks.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
 .include benches/supplies.inc
 
-vclk clks 0 pulse({vdd} 0 {5u + 50u*clkstop} 2n 2n 4.998u 10u)
+* run CLK at 100 kHz after the supply ramp, P1 first, or with clkstop = 1 hold it high until
+* 5 us after the release (the clock-stopped run)
+vclk clks 0 pwl(0 0 {tramp} {vdd} {5u + 50u*clkstop} {vdd} {5.002u + 50u*clkstop} 0 {10u + 50u*clkstop} 0
++ {10.002u + 50u*clkstop} {vdd} {15u + 50u*clkstop} {vdd}) r={5u + 50u*clkstop}
 rclk clks clk 100
-vpd pds 0 pwl(0 {vdd} 50u {vdd} 50.002u 0)
+
+* hold PD from the supply ramp to 50 us and the self-test idle
+vpd pds 0 pwl(0 0 {tramp} {vdd} 50u {vdd} 50.002u 0)
 rpd pds pd 1k
 vst sts 0 0
 rst sts st 1k
+* The sequencer's registers are unknown until the clock's rise in the supply ramp resets them,
+* because RST_N stays low.
 vrst rsts 0 0
 rrst rsts rst_n 1k
 
-* Sensor at dC = +60 fF: C_T = 530 fF, C_B = 470 fF.
+* set the sensor to dC = +60 fF
 ct ex sp 530f
 cb ex sn 470f
 cpp sp 0 1p
@@ -34,33 +32,61 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .save v(outp) v(outn) i(vvdd)
-.tran 50n 95u
+.tran 50n 95u 0 10n uic
 
 .control
 run
+
+* mark every measure missing until it succeeds, because a failed one keeps its old value
+define got(x) (x lt 1e98)
+foreach name ipd hlast hprev
+  let $name = 1e99
+end
+
+* note where the run ended, because a measure over a window past the end still succeeds
+let tstop = vecmax(time)
+
+* average the supply current over the last 10 us of power-down
 let vout = v(outp) - v(outn)
 meas tran ipd avg i(vvdd) from=40u to=50u
-let i_pd_ua = -ipd*1e6
+
+* take the sample read 45 us after the release as the settled value
 meas tran hlast find vout at=94.9u
 meas tran hprev find vout at=84.9u
-* Held samples are read at 54.9, 64.9, ... 84.9 us; the first within 0.36 mV of hlast counts.
-let found = 0
+
+* find the last sample outside 0.36 mV of it, each read 0.1 us before CLK falls; the wake-up
+* sample is the next one, from which every later sample stays inside
 let tread = 54.9e-6
-let wakeup_us = -1
+let twake = tread
+let missing = 0
 while tread lt 90e-6
+  let hk = 1e99
   meas tran hk find vout at=$&tread
-  if found = 0
-    if abs(hk - hlast) lt 0.36e-3
-      let wakeup_us = (tread - 50e-6)*1e6
-      let found = 1
+  if got(hk)
+    let inside = abs(hk - hlast) lt 0.36e-3
+    if inside eq 0
+      let twake = tread + 10e-6
     end
+  else
+    let missing = missing + 1
   end
   let tread = tread + 10e-6
 end
-let settled_mv = hlast*1000
-print i_pd_ua settled_mv
-if found = 1
+
+* print each figure only when every measure that it needs succeeded
+if got(ipd)*(tstop gt 50e-6)
+  let i_pd_ua = -ipd*1e6
+  print i_pd_ua
+end
+if got(hlast)
+  let settled_mv = hlast*1000
+  print settled_mv
+end
+
+* count the settled value only when the sample before it agrees
+if got(hlast)*got(hprev)*(missing eq 0)
   if abs(hprev - hlast) lt 0.36e-3
+    let wakeup_us = (twake - 50e-6)*1e6
     print wakeup_us
   end
 end

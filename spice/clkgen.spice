@@ -28,18 +28,15 @@ xmpa Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xmpb Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; as the inverter's P
 .ends cg_nand2
 
-.subckt cg_st Y A VDD VSS
-* Schmitt inverter for the slow RC ramps: one clean edge per ramp
-xmn1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                     ; stack
-xmn2 Y A n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                       ; stack
-xmn3 n1 Y VDD VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                  ; weak feedback: a few mV of hysteresis
-xmp1 p1 A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                     ; stack, 20x N: the trip follows VDD - |Vtp|, which offsets the rppd corners
-xmp2 Y A p1 VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                       ; stack
-xmp3 p1 Y VSS VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                  ; weak feedback
-* Load the output with 20 fF: with only its gate loads it snapped so fast that the channel's
-* transients stopped with "timestep too small" at the trip (slow corner); it adds ~0.3 ns.
-xcy Y VSS cap_cmim w=3.6u l=3.6u                                                                         ; ~20 fF
-.ends cg_st
+.subckt cg_ramp Y A VDD VSS
+* threshold stage for the slow RC ramps
+* Single devices, no stack and no feedback: at the slow corner VDD is about Vtn + |Vtp|, so on a
+* slow ramp both sides are off for a while and a stack's middle node floats above VDD; the
+* Schmitt stage that stood here stopped the channel's transients at its trip.
+xmn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                   ; weak: the trip sits near VDD - |Vtp|
+xmp Y A VDD VDD sg13_lv_pmos w=6u l=0.26u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                     ; 20x N: the trip follows VDD - |Vtp|, which offsets the rppd corners
+xcy Y VSS cap_cmim w=3.6u l=3.6u                                                                         ; ~20 fF: holds the output while both sides are off
+.ends cg_ramp
 
 .subckt cg_dly Y A VDD VSS l=4u
 * delay: two long-L inverters and a
@@ -117,13 +114,14 @@ xf4 p2k p2s VDD VSS cg_inv
 xrt p2k xr VSS rppd w=0.5u l=400u                  ; ~210 kOhm
 xct1 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
 xct2 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
-xct3 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit: 3 pF, RC ~0.63 us
+xct3 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
+xct4 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit: 4 pF, RC ~0.84 us centres RS in its 0.5-1 us window
 xdr xr p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; empties the ramp while P2 is low
-xre p2k xe VSS rppd w=0.5u l=300u                  ; ~155 kOhm
-xce xe VSS cap_cmim w=25.8u l=25.8u                ; 1 pF unit: RC ~0.16 us
+xre p2k xe VSS rppd w=0.5u l=400u                  ; ~210 kOhm
+xce xe VSS cap_cmim w=25.8u l=25.8u                ; 1 pF unit: RC ~0.21 us
 xde xe p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; empties the ramp while P2 is low
-xst1 t1b xr VDD VSS cg_st
-xst2 eb xe VDD VSS cg_st
+xst1 t1b xr VDD VSS cg_ramp
+xst2 eb xe VDD VSS cg_ramp
 
 * RS: P2 until the long ramp trips
 xa5 rsn p2k t1b VDD VSS cg_nand2

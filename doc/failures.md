@@ -191,12 +191,15 @@ block bench kept outside the repository while the block was designed, named as s
     VDD, which flips the Vds of an off PMOS. Newton then failed at every step size ("cause
     unrecorded"). The stops moved from edge to edge with any change of options (itl4, trap,
     reltol, gmin), and ideal resistors in place of the rppd did not remove them. A clkgen
-    alone at slow ran through. Fix: 20 fF (cap_cmim) on each Schmitt output, and a 10 ns
-    maximum step on the transients, so the solver meets the trip in small steps. Neither alone
-    was enough: the 20 fF with 50 ns steps still stopped the channel at slow (55.2 us) and
-    slow_cap (35.9 us); 10 ns steps alone stopped it at slow (15.2 us). Together they ran the
-    channel at slow and fast_cap and eight offset samples at tt through (single runs,
-    `signoff sim` with the step set in a copy of each bench).
+    alone at slow ran through. First fix: 20 fF (cap_cmim) on each Schmitt output and a 10 ns
+    maximum step on the transients. It was not enough: the channel still stopped at slow at
+    45.2 us, and 10 fF more on each stack's middle node moved the stop to 15.2 us. Fix: the
+    Schmitt stage is replaced by one PMOS-heavy inverter of single devices (no stack, no
+    feedback) with the 20 fF on its output, and the transients keep the 10 ns maximum step. The
+    trip then comes earlier on the ramp, so the RS ramp has 4 pF instead of 3 pF and the P2E
+    ramp's rppd is 400 um instead of 300 um: RS is 0.65 to 0.80 us wide and P2E rises 0.17 to
+    0.21 us after P2 at the five corners (clock bench). The channel then ran through at all five
+    corners (`signoff sim signoff/flacap.toml channel --corner C`).
 
 44. On the extracted core the channel read 5.848 mV/fF and 3.49 % FS at tt (channel bench with
     ca_core listed as an extracted cell). Cause: each unit's TopMetal1 strip ran over the
