@@ -77,6 +77,13 @@ cgin gacn gin 1
 cgl1 gop 0 1.5p
 cgl2 gon 0 1.5p
 
+* start the operating point near the common-mode levels: the high-gain loops closed through the
+* DC aids left Newton without a solution at the fast corner from its default start
+.nodeset v(sp)=0.54 v(sn)=0.54 v(vip)=0.54 v(vin)=0.54 v(cap)=0.54 v(can)=0.54
+.nodeset v(gp)=0.54 v(gn)=0.54 v(sip)=0.54 v(sin)=0.54 v(outp)=0.54 v(outn)=0.54
+.nodeset v(gip)=0.54 v(gin)=0.54 v(gop)=0.54 v(gon)=0.54
+.nodeset v(vcmfb)=0.3 v(vctl)=0.3 v(shcf)=0.3 v(shctl)=0.3 v(vcfg)=0.3
+
 .control
 * the input pair's Vdsat at its quiescent point, from the open-loop OTA copy, for the channel
 * bench's lowest Vds through the PEX edges (edge_vds_min_mv)

@@ -209,3 +209,17 @@ block bench kept outside the repository while the block was designed, named as s
     now 150.05 fF a side, Ccc 500.9 fF; the channel reads 6.009 mV/fF and 0.73 % FS at tt on
     the extracted core (`signoff sim`, channel, tt).
 
+45. On the extracted core the CA's autozero loop read 62.0 deg at slow and 57.2 deg at the
+    ss 1.08 V -40 C crossing with res and cap bcs (loops bench), against 60 deg. Cause: the
+    extracted wiring adds to the sense nodes, and the autozero switch (about 1.5 kohm) with the
+    2.7 pF sense node put a pole near the loop's 40 MHz crossover; the bcs rppd also moves the
+    load's zero up. Fix: the autozero switches are twice as wide (their charge lands in the
+    reset level, which the S&H subtracts) and the load's rppd is 15 kohm instead of 10 kohm.
+    The loop then reads 67.1 deg at tt, 64.5 deg at slow, 65.7 deg at fast and 63.1 deg at that
+    crossing (`signoff sim signoff/flacap.toml loops --corner C`, extracted core).
+
+46. The loops bench found no operating point at the fast corner once it included the extracted
+    core (gmin and source stepping and the transient fallback all failed). Cause: the high-gain
+    loops closed through the bench's DC aids leave Newton's default start too far off. Fix:
+    .nodeset puts the signal nodes at VCM and the CMFB nodes near VBN.
+
