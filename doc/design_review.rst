@@ -27,46 +27,47 @@ as ``make test`` starts it, and a single-bench run is
      - EXB drives Ccc = 500 fF of cap_cmim on each input.
      - channel bench: cm_excursion_mv, cp_shift_pct (Cp 1 and 2 pF); fault ccc_on_ex on
        channel_tt.
-     - Fixed. channel bench at tt (schematic): input common-mode shift 0.19 mV, sensitivity
-       moves -0.07 % with Cp at 2 pF. The fault is in the whole run's faults group.
+     - Fixed. channel bench at tt (extracted core): input common-mode shift 1.05 mV,
+       sensitivity moves -0.08 % with Cp at 2 pF. The fault is in the whole run's faults group.
    * - R2
      - Autozero noise reaches the output times C_tot/Cf.
      - major
      - Superseded by D1's correlated double sampler: the autozero noise is in the reset
        level, which the S&H subtracts.
      - noise bench, each term and the total, an estimate from .noise.
-     - Fixed. noise bench at tt (schematic): 1.10 mV rms against 1.2 mV (CA twice 0.78, S&H
-       input switches 0.73, S&H autozero 0.22, S&H in P2 0.09, hold 0.06 mV).
+     - Fixed. noise bench at tt (extracted core): 0.90 mV rms against 1.2 mV (CA twice 0.55,
+       S&H input switches 0.67, S&H autozero 0.22, S&H in P2 0.09, hold 0.06 mV).
    * - R3
      - After power-down the common-mode loops had no target, so wake-up took 45-65 us.
      - major
      - WAKE (two CLK periods after PD falls) sets each CMFB sense cap across VCM and its
        reference, in the CA and the S&H.
      - wakeup bench at every corner; ``make wakeup-clock-stopped``.
-     - Fixed on the first cut (24.9 us worst). On the correlated double sampler it is shown by
-       the whole run's wakeup rows. The bench's counting rule is open (case C2).
+     - Fixed. wakeup bench: 14.9 us at tt (schematic core) and at slow_cap (extracted core),
+       counted by case C2's rule; every corner in the whole run.
    * - R4
      - The comparator strobe raced the end of hold, and the dynamic latches hold a decision
        only while strobed.
      - major
      - clkgen orders CLK fall, PSTB, P1E and P1, then P2; a NAND SR latch behind each latch;
        the sequencer reads at the next CLK rise.
-     - selftest bench: sh_change_mv, steps and PASS.
-     - Fixed on the first cut (0.76-0.98 mV). Re-run on the correlated double sampler by the
-       whole run's selftest rows.
+     - clock bench: pstb_lead_ns and the phase gaps; selftest bench: sh_change_mv, steps and
+       PASS.
+     - Fixed. clock bench (schematic): PSTB leads the P1 group by 14.1 to 15.3 ns at the five
+       corners; selftest steps 239.6 mV and PASS at slow_cap (extracted core).
    * - R5
      - Changing the injection on a clock edge spoiled the sample read.
      - major
      - INJ, SWAP and STEN pass latches that are transparent only in P1.
      - selftest bench: both steps and PASS.
-     - Fixed on the first cut (239.5 mV, PASS at all five corners). Re-run by the whole run.
+     - Fixed. Re-run at every corner by the whole run's selftest rows.
    * - R6
      - The window margin was 24 mV, not 48 mV.
      - major
      - VCM = 0.6 VREF, ladder taps centred on VCM, equal input pairs.
      - ``make latch-offset``; ``make selftest-mismatch``.
-     - Partly shown. Latch offset 3 sigma 7.5 mV against 8 mV (30 samples, tt, schematic).
-       ``make selftest-mismatch`` has not been run (open).
+     - Latch offset 3 sigma 7.5 mV against 8 mV (30 samples, tt, schematic).
+       ``make selftest-mismatch``: see doc/selftest_mismatch.md.
    * - S1
      - A repeated self-test could show the previous run's PASS.
      - major
@@ -80,48 +81,75 @@ as ``make test`` starts it, and a single-bench run is
      - In P1 each Cs is taken off the virtual ground and both plates go to VCM.
      - channel bench: memory_mv after a -60 to +60 fF reversal, a project row (max 0.36 mV,
        every corner).
-     - Fixed. channel bench at tt (schematic): 0.083 mV, RS 0.63 us wide and 39 ns before PEX. Every corner in the whole run.
+     - Fixed at tt, slow, fast and fast_cap (0.05, 0.27, 0.02, 0.03 mV, extracted core). At
+       slow_cap 0.40 mV remains from the S&H's reset within RS (case C9), pending.
    * - C1
      - The EX and EXB edges did not cross together, so each PEX edge put a ~130 mV
        common-mode spike on the sense nodes at tt.
      - minor
      - Equal path depth and balanced rising and falling break-before-make outputs.
-     - channel bench: cm_edge_peak_mv at every corner.
-     - Fixed. channel bench at tt (schematic): 3.8 mV. The input pair's saturation margin
-       through the edge is not printed yet (open).
+     - channel bench: cm_edge_peak_mv and edge_vds_min_mv (the input pair's lowest Vds
+       through every PEX edge); loops bench: ota_vdsat_mv.
+     - Fixed. On the extracted core the spike is 20 to 29 mV at the five corners; at slow the
+       input pair's Vds stays at 274 mV or more through the edges against a Vdsat of 92 mV.
    * - C2
      - The wake-up figure could count a sample that a later one leaves the band after.
      - minor
-     - Count from the first sample after which every later sample stays within 0.36 mV.
+     - Count from the sample after the last one outside 0.36 mV of the settled value.
      - wakeup bench.
-     - Open.
+     - Fixed. 14.9 us at tt.
    * - C3
-     - The transients start from an operating point that ngspice reached only through its
-       fallback, so latches and switched-capacitor nodes start from arbitrary values.
+     - The transients started from an operating point that ngspice reached only through its
+       fallback, so latches and switched-capacitor nodes started from arbitrary values.
      - minor
-     - Give each node without a DC path its power-up state (PD high).
+     - Every bench source ramps from 0 V with PD high and the transients use uic, so they
+       start from the unpowered part, every node at 0 V. The sequencer's registers are
+       unknown until the clock's rise in the ramp resets them.
      - run logs of the channel, offset, wakeup and selftest benches.
-     - Open.
+     - Fixed. No gmin or fallback note in those logs at tt.
    * - C4
      - The loops bench rebuilt the CA and the S&H by hand and could drift from the circuits.
      - minor
      - The OTA gates and sink gates are ports of their own, joined one level up, so the
-       loops open at ports of the real ca, sh and ca_core.
-     - loops bench (five differential and five common-mode loops); core bench on the
-       extracted core.
-     - Fixed. loops bench at tt and slow (schematic): worst differential margin 67.8 deg (CA
-       autozero, slow), worst CM 87.5 deg. core bench on the extracted ca_core: 79.2 deg at
-       slow (``signoff run signoff/core.toml``).
+       loops open at ports of the real ca, sh and ca_core; one injection a run.
+     - loops bench (five differential and five common-mode loops); core bench.
+     - Fixed. loops bench (extracted core): worst differential margin 64.5 deg at slow, 67.1
+       at tt, 65.7 at fast; worst CM 87.5 deg. core bench: 91.0 deg worst.
    * - C5
-     - The CA autozero loop (beta 1) had 30 deg at slow once the 3 pF load became permanent.
+     - The CA autozero loop (beta 1) had 30 deg at slow once the 3 pF load became permanent,
+       and 57 deg at a crossing on the extracted core.
      - major
-     - A 10 kohm rppd in series with each load cap, shorted by a switch in P2 so that its
-       noise stays out of the sample.
+     - A 15 kohm rppd in series with each load cap, shorted by a switch in P2 so that its
+       noise stays out of the sample; autozero switches wide enough that their pole sits
+       above the crossover.
      - loops bench: pm_autozero_deg; noise bench.
-     - Fixed. 67.8 deg at slow, 69.8 deg at tt; noise 1.10 mV at tt (schematic).
+     - Fixed. 64.5 deg at slow, 63.1 deg at ss 1.08 V -40 C res/cap bcs (doc/crossings.md).
    * - C6
      - CI took 2239 s on 8 cores alone, above the 30-minute aim.
      - minor
-     - Shorter transients for the offset, wakeup and selftest benches.
-     - the CI run time.
-     - Open.
+     - Transients from the unpowered part, fewer saved nodes.
+     - the CI run time, printed at its end.
+     - Open (signoff/pending).
+   * - C7
+     - Transients stopped with "timestep too small" at clkgen's ramp detectors: at the slow
+       corner a stage on a slow ramp has both sides off, and a floating node crosses VDD.
+     - major
+     - One PMOS-heavy inverter of single devices with 20 fF on its output, and a 10 ns
+       maximum step on the transients.
+     - every transient bench at every corner.
+     - Fixed in single runs of the channel at the five corners; the whole run covers the rest.
+   * - C8
+     - On the extracted core each unit's top-plate metal added 0.37 fF, 5.5 fF on Cf: 5.85
+       mV/fF at tt.
+     - major
+     - Units rise to TopMetal2 through their own vias, drawn at 2.50 um so each is 10 fF.
+     - channel bench on the extracted core; ``signoff run signoff/core.toml``.
+     - Fixed. 6.009 mV/fF at tt. A 0.31 fF Ccc imbalance remains from the column pattern
+       (1.9 mV at dC = 0), inside the offset row.
+   * - C9
+     - At the slow corners the S&H's reset in RS does not settle, so the held sample keeps a
+       trace of the one before.
+     - minor
+     - None kept: wider switches trade one residual against the other.
+     - channel bench: memory_mv.
+     - Open at slow_cap (0.40 mV, attempts 3 of 3, signoff/pending).

@@ -28,7 +28,7 @@ xrs2p fbn p1b VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * load on the outputs
 * Noise against settling: this load halves the bandwidth of the CA's noise, which the S&H samples
 * twice, and still leaves the reset level settled within RS and the transfer within 1.5 us at slow.
-* The rppd in series puts a zero near 5 MHz, which the autozero loop (beta 1) needs for 60 deg at
+* The rppd in series puts a zero near 3.5 MHz, which the autozero loop (beta 1) needs for 60 deg at
 * slow. A switch shorts it in P2, because its noise would otherwise reach the sampled output.
 xrlp CAP ncp VSS rppd w=2u l=120u  ; ~15 kohm
 xrln CAN ncn VSS rppd w=2u l=120u  ; ~15 kohm

@@ -39,7 +39,7 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 | flacap | spice/flacap.spice | the top: VDD VSS VREF VCM CLK PD ST RST_N EX SP SN OUTP OUTN PASS DONE |
 | bias | spice/bias.spice | constant-gm beta multiplier (rppd), start-up, PD forces every line off |
 | ota, cmfb | spice/ota.spice, spice/cmfb.spice | folded cascode with regulated NMOS cascodes (~80 dB); switched-capacitor CMFB with the WAKE full refresh |
-| ca_core, ca | spice/ca_core.spice, layout/ca_core.tcl, spice/ca.spice | OTA, CMFB, unit-cap array (Cf 150, Ccc 500, Ct 20 fF per side), drawn in Magic; autozero switches and a 3 pF load on each output (behind 10 kohm in P1, direct in P2) |
+| ca_core, ca | spice/ca_core.spice, layout/ca_core.tcl, spice/ca.spice | OTA, CMFB, unit-cap array (Cf 150, Ccc 500, Ct 20 fF per side), drawn in Magic; autozero switches and a 3 pF load on each output (behind 15 kohm in P1, direct in P2) |
 | sh | spice/sh.spice | correlated double sampler: autozeroed on the CA's reset level during RS, amplifies the transfer's change (Cs/Cfb = 1), samples at P2E, holds in P1 with each Cs emptied |
 | drv | spice/drv.spice | break-before-make EX/EXB drivers between VREF and VSS; TP/TN per the injection code, latched in P1 |
 | clkgen | spice/clkgen.spice | non-overlapping phases from CLK, the reset-sample window RS (0.5 to 1 us from the rise of P2, PEX after it), PSTB before the end of hold, WAKE for two periods after PD |
@@ -48,26 +48,33 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 
 ## Results
 
-The correlated double sampler replaced the first cut's S&H in this revision. The figures below
-come from single-bench runs at the corner named (`signoff sim signoff/flacap.toml BENCH --corner
-C`), all on the schematic. The channel decks still simulate ca_core's schematic, so no channel
-figure here is extracted. The whole `signoff run` that CI makes judges every row at every corner,
-and its table is left in `build/signoff/flacap/spec/table.md`.
+Every deck that includes the charge-amplifier core simulates its C-extracted netlist (ca_core is
+drawn, `layout/ca_core.tcl`); the other blocks are simulated from their schematics. The figures
+below come from single-bench runs at the corner named (`signoff sim signoff/flacap.toml BENCH
+--corner C`). The whole `signoff run` that CI makes judges every row at every corner, and leaves
+its table in `build/signoff/flacap/spec/table.md`.
 
 | row | limit | figure | corner | view | bench |
 |---|---|---|---|---|---|
-| channel_tt (main function) | error <= 3 % FS | 0.13 % | tt | schematic | channel |
-| sensitivity | 5.82 to 6.18 mV/fF | 5.993 mV/fF | tt | schematic | channel |
-| settling (0.36 mV) | <= 3 us | 0.71 us | tt | schematic | channel |
-| memory after a full-scale reversal (own row) | <= 0.36 mV | 0.083 mV | tt | schematic | channel |
-| noise (estimate from .noise) | <= 1.2 mV rms | 1.10 mV | tt | schematic | noise |
-| active current | <= 500 uA | 254 uA | tt | schematic | channel |
-| stability (five differential loops) | >= 60 deg | 67.8 deg (CA autozero) | slow | schematic | loops |
-| stability_cm (five CM loops) | >= 45 deg | 87.5 deg | slow | schematic | loops |
-| ota_gain | >= 67 dB | 77.7 dB | slow | schematic | loops |
-| core_stability (signoff/core.toml) | >= 60 deg | 79.2 deg | slow | extracted | core |
+| channel_tt (main function) | error <= 3 % FS | 0.74 % | tt | extracted core | channel |
+| channel_corners | error <= 3 % FS | 0.61 %, 0.74 % | slow, fast | extracted core | channel |
+| sensitivity | 5.82 to 6.18 mV/fF | 6.009, 6.004, 6.009 mV/fF | tt, slow, fast | extracted core | channel |
+| settling (0.36 mV) | <= 3 us | 0.82, 1.49, 0.69 us | tt, slow, fast | extracted core | channel |
+| memory after a full-scale reversal (own row) | <= 0.36 mV | 0.05, 0.27 mV; 0.40 mV (pending) | tt, slow; slow_cap | extracted core | channel |
+| reset window RS (own row) | 0.5 to 1 us | 0.65 to 0.80 us | five corners | schematic | clock |
+| noise (estimate from .noise) | <= 1.2 mV rms | 0.90 mV | tt | extracted core | noise |
+| active current | <= 500 uA | 254 uA | tt | extracted core | channel |
+| stability (five differential loops) | >= 60 deg | 64.5, 67.1, 65.7 deg (CA autozero) | slow, tt, fast | extracted core | loops |
+| stability_cm (five CM loops) | >= 45 deg | 87.5 deg | slow | extracted core | loops |
+| ota_gain | >= 67 dB | 77.7 dB | slow | schematic OTA | loops |
+| core_stability (signoff/core.toml) | >= 60 deg | 91.0 deg | fast (worst) | extracted | core |
 
-The drawn core passes DRC and LVS (`signoff run signoff/core.toml`, 39993 um2, 1845 fF of
+The channel figures are from runs made before the autozero switches were widened and the load
+resistor raised to 15 kohm (doc/failures.md, entry 45); the whole run repeats them on the
+current circuit. The sensitivity at the capacitor corners (a stretch row, reported) is 5.60 and
+6.49 mV/fF at slow_cap and fast_cap, because the MIM tolerance scales Cf against the sensor.
+
+The drawn core passes DRC and LVS (`signoff run signoff/core.toml`, 39975 um2, 1887 fF of
 extracted wiring), and its planted fault cf_unit_on_exb is caught by LVS.
 
 ![ca_core layout](doc/ca_core_layout.png)
@@ -97,11 +104,13 @@ in Icarus), builds the core's GDS with Magic (`make layout` also draws its pictu
 `signoff run` on each configuration in `signoff/`: `flacap.toml` for the channel and `core.toml`
 for the drawn core (DRC, LVS, C extraction and core_stability on the extracted netlist). CI
 (`.ci/run`) installs what it uses, runs `make test`, and prints `signoff/pending` and its run
-time. The first cut's whole run took 2239 s on 8 cores, above the 30-minute aim.
+time, which has been above the 30-minute aim on 8 cores (signoff/pending).
 
 Longer runs, recorded when made: `make wakeup-clock-stopped` (the wake-up bench with the clock
-stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the self-test),
-`make latch-offset` (30 mismatch samples of one comparator latch).
+stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the self-test,
+doc/selftest_mismatch.md), `make latch-offset` (30 mismatch samples of one comparator latch),
+`make -j3 crossings` (each block's shortest bench at the five corner crossings,
+doc/crossings.md).
 
 ## Tools needed
 
@@ -116,4 +125,6 @@ stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the sel
 
 - `doc/design_review.rst`: the review table (R1 to R6, S1, D1 and the later cases) with the run that covers each.
 - `doc/failures.md`: each design failure met, its cause and fix.
+- `doc/design.md`: the reasoning behind each block's topology and sizes.
+- `doc/crossings.md`, `doc/selftest_mismatch.md`: the longer runs outside CI.
 - `signoff/pending`: every unmet row and every part not built yet.

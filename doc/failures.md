@@ -223,3 +223,18 @@ block bench kept outside the repository while the block was designed, named as s
     loops closed through the bench's DC aids leave Newton's default start too far off. Fix:
     .nodeset puts the signal nodes at VCM and the CMFB nodes near VBN.
 
+47. Memory after a full-scale reversal read 0.40 mV at slow_cap against 0.36 mV (0.27 mV at
+    slow; channel bench, extracted core). Cause, from the S&H's nodes in a slow_cap run to
+    46 us: at RS's fall the S&H has not finished its reset from the last held value. Its
+    switches sit at VCM, where at 1.08 V and -40 C both devices of each transmission gate are
+    near threshold: the RS switch with Cs leaves the output settling with a 0.18 us time
+    constant (1 mV left at RS's fall), and the P2E input switch leaves Cs's input plate up to
+    0.1 mV behind the CA's reset level, which the plate's own kick at P2E disturbed. Both
+    residuals scale with the last held sample. Attempts: the Cs emptying switches 4x (0.45 mV
+    at slow, no change) and the Cf reset switches 4x (no change); the RS switch 4x settles the
+    output (0.07 mV left) but leaves the virtual ground 0.09 mV off and reads +0.58 mV, the
+    opposite sign; with the P2 switch 4x as well, +0.50 mV; the P2E switch 2x and 4x, +0.55 and
+    +0.54 mV; half the OTA's boost compensation, no change. None is kept. The row stays pending
+    at slow_cap (attempts 3 of 3); RS cannot grow much, because its window ends at 1 us and
+    slow_cap already reads 0.80 us.
+
