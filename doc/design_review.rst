@@ -66,8 +66,9 @@ as ``make test`` starts it, and a single-bench run is
      - major
      - VCM = 0.6 VREF, ladder taps centred on VCM, equal input pairs.
      - ``make latch-offset``; ``make selftest-mismatch``.
-     - Latch offset 3 sigma 7.5 mV against 8 mV (30 samples, tt, schematic).
-       ``make selftest-mismatch``: see doc/selftest_mismatch.md.
+     - Fixed. Latch offset 3 sigma 7.5 mV against 8 mV (30 samples, tt, schematic).
+       ``make selftest-mismatch`` (30 samples, tt, extracted core): PASS in 30 of 30, worst
+       step 239.1 mV (doc/selftest_mismatch.md).
    * - S1
      - A repeated self-test could show the previous run's PASS.
      - major
