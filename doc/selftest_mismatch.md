@@ -14,7 +14,7 @@ f3d8b10.
 
 | figure | nominal | over the 30 samples |
 |---|---|---|
-| PASS | 1 | 1 in 30 of 30 |
+| PASS | 1 | 1 in all 30 |
 | step_mv (+40 fF and -40 fF against zero) | 239.93 to 239.99 | 239.10 to 241.26 (sigma 0.51) |
 | held output at zero (vzero) | 1.86 mV | -2.40 to 7.08 mV (sigma 2.45) |
 | sh_change_mv (output change from the strobe to the end of hold) | 0.88 | 0.84 to 0.92 |
