@@ -38,7 +38,7 @@ doc/ca_core_layout.png: build/layout/ca_core.gds layout/plot_ca_core.py
 channel: rtl pydeps
 	$(SIM) channel --corner tt --out build/channel
 	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt/run.log build/channel_tt.png \
-	  "channel bench, tt, schematic (make channel)"
+	  "channel bench, tt, extracted core (make channel)"
 
 pytest: rtl pydeps
 	$(PYTHON) -m pytest -q tests

@@ -50,29 +50,38 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 
 Every deck that includes the charge-amplifier core simulates its C-extracted netlist (ca_core is
 drawn, `layout/ca_core.tcl`); the other blocks are simulated from their schematics. The figures
-below come from single-bench runs at the corner named (`signoff sim signoff/flacap.toml BENCH
---corner C`). The whole `signoff run` that CI makes judges every row at every corner, and leaves
-its table in `build/signoff/flacap/spec/table.md`.
+below come from the whole `signoff run signoff/flacap.toml` that `.ci/run` made on a clean
+clone of commit f3d8b10; each is the worst over the corners that its row names, and the run
+leaves its table in `build/signoff/flacap/spec/table.md`. It ended SIGNOFF OPEN: every row
+that it judged was met except memory at slow_cap, which stands in `signoff/pending` with the
+parts not built yet.
 
-| row | limit | figure | corner | view | bench |
+| row | limit | worst figure | where | view | bench |
 |---|---|---|---|---|---|
 | channel_tt (main function) | error <= 3 % FS | 0.74 % | tt | extracted core | channel |
-| channel_corners | error <= 3 % FS | 0.61 %, 0.74 % | slow, fast | extracted core | channel |
-| sensitivity | 5.82 to 6.18 mV/fF | 6.009, 6.004, 6.009 mV/fF | tt, slow, fast | extracted core | channel |
-| settling (0.36 mV) | <= 3 us | 0.82, 1.49, 0.69 us | tt, slow, fast | extracted core | channel |
-| memory after a full-scale reversal (own row) | <= 0.36 mV | 0.05, 0.27 mV; 0.40 mV (pending) | tt, slow; slow_cap | extracted core | channel |
-| reset window RS (own row) | 0.5 to 1 us | 0.65 to 0.80 us | five corners | schematic | clock |
+| channel_corners | error <= 3 % FS | 0.74 % | tt (0.60 % least) | extracted core | channel |
+| sensitivity | 5.82 to 6.18 mV/fF | 6.003 to 6.010 mV/fF | tt, slow, fast | extracted core | channel |
+| settling (0.36 mV) | <= 3 us | 1.58 us | slow_cap | extracted core | channel |
+| offset, 3 sigma of 30 samples | +/-2 fF | 1.70 fF | tt | extracted core | offset |
 | noise (estimate from .noise) | <= 1.2 mV rms | 0.90 mV | tt | extracted core | noise |
+| wake-up | <= 50 us | 24.9 us | slow | extracted core | wakeup |
+| self-test step | 228 to 252 mV | 239.45 mV | slow_cap | extracted core | selftest |
+| self-test PASS | 1 | 1 | every corner | extracted core | selftest |
 | active current | <= 500 uA | 254 uA | tt | extracted core | channel |
-| stability (five differential loops) | >= 60 deg | 64.5, 67.1, 65.7 deg (CA autozero) | slow, tt, fast | extracted core | loops |
-| stability_cm (five CM loops) | >= 45 deg | 87.5 deg | slow | extracted core | loops |
+| power-down current (stretch) | <= 2 uA | 1.37 uA | fast | extracted core | wakeup |
 | ota_gain | >= 67 dB | 77.7 dB | slow | schematic OTA | loops |
-| core_stability (signoff/core.toml) | >= 60 deg | 91.0 deg | fast (worst) | extracted | core |
+| stability (five differential loops) | >= 60 deg | 64.5 deg (CA autozero) | slow | extracted core | loops |
+| stability_cm (five CM loops) | >= 45 deg | 86.6 deg | slow_cap | extracted core | loops |
+| bias start-up | <= 50 us | 1.04 us | slow | schematic | bias |
+| memory after a full-scale reversal (own row) | <= 0.36 mV | 0.40 mV (pending) | slow_cap | extracted core | channel |
+| reset window RS (own row) | 0.5 to 1 us | 0.65 to 0.80 us | five corners | schematic | clock |
+| RS fall to PEX rise (own row) | >= 20 ns | 40.4 ns | slow | schematic | clock |
+| core_stability (signoff/core.toml) | >= 60 deg | 91.0 deg | fast | extracted | core |
 
-The channel figures are from runs made before the autozero switches were widened and the load
-resistor raised to 15 kohm (doc/failures.md, entry 45); the whole run repeats them on the
-current circuit. The sensitivity at the capacitor corners (a stretch row, reported) is 5.60 and
-6.49 mV/fF at slow_cap and fast_cap, because the MIM tolerance scales Cf against the sensor.
+The sensitivity at the capacitor corners (a stretch row, reported) is 5.60 and 6.49 mV/fF at
+slow_cap and fast_cap, because the MIM tolerance scales Cf against the sensor. The whole run
+took 2303 s on 8 cores, with a 30-sample self-test mismatch run sharing the machine for its
+first 10 minutes.
 
 The drawn core passes DRC and LVS (`signoff run signoff/core.toml`, 39975 um2, 1887 fF of
 extracted wiring), and its planted fault cf_unit_on_exb is caught by LVS.
