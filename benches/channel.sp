@@ -45,7 +45,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * The input pair's nodes carry the extracted core's net names (xota_c1, xota_c2, xota_ts).
-.save v(outp) v(outn) v(sp) v(sn) v(xdut.cap) v(xdut.can) v(xdut.pex) v(xdut.rs) i(vvdd)
+.save v(outp) v(outn) v(sp) v(sn) v(xdut.cap) v(xdut.can) v(xdut.pex) i(vvdd)
 .save v(xdut.xca.xcore.xota_c1) v(xdut.xca.xcore.xota_c2) v(xdut.xca.xcore.xota_ts)
 .tran 50n 95u 0 10n uic
 
@@ -54,7 +54,7 @@ run
 
 * mark every measure missing until it succeeds, because a failed one keeps its old value
 define got(x) (x lt 1e98)
-foreach name h1 h2 h3 h4 h5 h6 h7 h8 trsr trsf tpex cafinal tca shfinal tsh cm0 cmdevmax ivdd
+foreach name h1 h2 h3 h4 h5 h6 h7 h8 tpex cafinal tca shfinal tsh cm0 cmdevmax ivdd
   let $name = 1e99
 end
 
@@ -73,9 +73,7 @@ meas tran h6 find vout at=74.9u
 meas tran h7 find vout at=84.9u
 meas tran h8 find vout at=94.9u
 
-* time RS and PEX in the settled +60 fF period
-meas tran trsr when v(xdut.rs)=0.6 rise=1 from=35u to=36u
-meas tran trsf when v(xdut.rs)=0.6 fall=1 from=35u to=37u
+* time PEX in the settled +60 fF period
 meas tran tpex when v(xdut.pex)=0.6 rise=1 from=35u to=37u
 
 * time the settling of CAP-CAN and of the output from that PEX edge
@@ -210,12 +208,6 @@ end
 if got(h2)*got(h3)
   let memory_mv = abs(h2 - h3)*1000
   print memory_mv
-end
-
-if got(trsr)*got(trsf)*got(tpex)
-  let rs_width_us = (trsf - trsr)*1e6
-  let rs_pex_gap_ns = (tpex - trsf)*1e9
-  print rs_width_us rs_pex_gap_ns
 end
 
 * print the step that the opening switches leave between the end of P2 and the held sample

@@ -2,7 +2,8 @@
 
 This page gives the reasoning behind each block's topology and sizes that you need when you
 reuse or change a block. The sizes themselves, with a short reason each, stand beside the devices
-in `spice/`. Figures are from the schematic at the corner named.
+in `spice/`. Figures are from the schematic at the corner named, from the bias and loops benches
+(`signoff sim signoff/flacap.toml bias --corner C`, and the same for loops).
 
 ## Bias
 
