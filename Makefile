@@ -6,6 +6,11 @@
 #   make selftest-mismatch      30 mismatch samples of the self-test at typical (R6)
 #   make latch-offset           30 mismatch samples of one comparator latch's offset (R6)
 #   make -j3 crossings          each block's shortest bench at the five corner crossings (doc/crossings.md)
+#   make flow                   the sequencer through the stock OpenROAD flow, and its layout picture
+#   make model-linearity        the model's 121-point sweep over +/-60 fF at typical (datasheet)
+#   make model-noise            a long noise record of the model at typical, with its spectrum (datasheet)
+#   make selftest-rest          the self-test at typical with the sensor at rest offsets (datasheet)
+#   make rest-capacitance       the channel at typical with 450 and 550 fF sensors (datasheet)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +18,7 @@ SIM := signoff sim signoff/flacap.toml
 
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings clean
+.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings flow selftest-rest rest-capacitance model-linearity model-noise clean
 
 all: rtl
 
@@ -54,6 +59,21 @@ wakeup-clock-stopped: rtl
 selftest-mismatch: rtl
 	$(SIM) selftest --corner tt --samples 30 --out build/selftest_mismatch
 
+# The model's long records, with parameters from one model bench run at typical
+MODEL_PARAMS := build/model_tt/spec/model/tt/model_params.svh
+$(MODEL_PARAMS): build/rtl/sequencer.vvp build/layout/ca_core.gds
+	$(SIM) model --corner tt --out build/model_tt
+model-linearity: $(MODEL_PARAMS) pydeps
+	$(PYTHON) scripts/model_records.py linearity $(MODEL_PARAMS) build/model_linearity.txt build/model_linearity.png
+model-noise: $(MODEL_PARAMS) pydeps
+	$(PYTHON) scripts/model_records.py noise $(MODEL_PARAMS) build/model_noise.txt build/model_noise.png
+
+selftest-rest: rtl
+	$(SIM) selftest --corner tt --at rest=-10,-8,-7,5,6,7,10 --out build/selftest_rest
+
+rest-capacitance: rtl build/layout/ca_core.gds
+	$(SIM) channel --corner tt --at c0ff=450,550 --out build/rest_capacitance
+
 # The latch bench has no row of its own: a configuration written to build/ lists it.
 latch-offset:
 	mkdir -p build
@@ -92,6 +112,15 @@ build/crossings/%.log:
 	@echo "crossings: $(*D) at $(*F)"
 	signoff sim build/crossings/crossings.toml $(*D) --corner $(*F) --out build/crossings/$* > $@ 2>&1 \
 	  || echo "crossings: FAILED with exit $$?" >> $@
+
+# The sequencer through the stock OpenROAD flow (flow/run.sh): its figures, and the routed layout's
+# picture in doc/. The GDS stays in build/.
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+flow: doc/sequencer_layout.png
+$(FLOW_GDS): rtl/sequencer.sv $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) flow/figures.py
+	flow/run.sh build/flow || { rm -f $@; exit 1; }
+doc/sequencer_layout.png: $(FLOW_GDS) flow/plot_layout.py
+	$(PYTHON_EXE) flow/plot_layout.py $< $@
 
 clean:
 	rm -rf build spec

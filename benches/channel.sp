@@ -29,7 +29,9 @@ vtb1 tb1 0 pwl(0 1 21u 1 21.01u 0 41u 0 41.01u 1 71u 1 71.01u 0 81u 0 81.01u 1)
 vtb2 tb2 0 pwl(0 1 21u 1 21.01u 0 41u 0 41.01u 1 61u 1 61.01u 0 81u 0 81.01u 1)
 vtb3 tb3 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 41u 0 41.01u 1 51u 1 51.01u 0 81u 0 81.01u 1)
 vtb4 tb4 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 81u 0 81.01u 1)
-xsens ex sp sn 0 tt1 tt2 tt3 tt4 tb1 tb2 tb3 tb4 bench_sensor
+* c0ff is the sensor's rest capacitance per side (500 fF, for which Ccc is sized)
+.param c0ff=500
+xsens ex sp sn 0 tt1 tt2 tt3 tt4 tb1 tb2 tb3 tb4 bench_sensor c0={c0ff*1e-15}
 
 * add a second 1 pF on each sense node from period 7 on
 vcp2 cp2 0 pwl(0 0 71u 0 71.01u 1)
@@ -64,6 +66,11 @@ let tstop = vecmax(time)
 * read the held samples 0.1 us before CLK falls
 let vout = v(outp) - v(outn)
 let vca = v(xdut.cap) - v(xdut.can)
+
+* write the output and CAP-CAN waveforms for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata channel_wave.txt vout vca v(xdut.pex)
 meas tran h1 find vout at=24.9u
 meas tran h2 find vout at=34.9u
 meas tran h3 find vout at=44.9u

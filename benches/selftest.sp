@@ -23,9 +23,11 @@ rrst rsts rst_n 1k
 vst sts 0 pwl(0 0 3u 0 3.002u {vdd} 15u {vdd} 15.002u 0)
 rst sts st 1k
 
-* set the sensor to dC = 0, so that only the on-chip test capacitors inject
-ct ex sp 500f
-cb ex sn 500f
+* set the sensor to its rest offset (rest, in fF of C_top - C_bottom; 0 by default), so that
+* only that offset and the on-chip test capacitors inject
+.param rest=0
+ct ex sp {500f + rest*0.5e-15}
+cb ex sn {500f - rest*0.5e-15}
 cpp sp 0 1p
 cpn sn 0 1p
 

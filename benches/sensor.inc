@@ -1,10 +1,10 @@
 * Flacap bench sensor
 
-* Each half is 470 fF plus four 15 fF trims, whose ideal bench switches put the free plate on EX
+* Each half is c0 - 30 fF plus four 15 fF trims, whose ideal bench switches put the free plate on EX
 * (control 1) or on its own sense node (0). Move the trims only in P1, while the autozero holds SP/SN.
-.subckt bench_sensor EX SP SN VSS TT1 TT2 TT3 TT4 TB1 TB2 TB3 TB4 cp=1p
-ct0 EX SP 470f
-cb0 EX SN 470f
+.subckt bench_sensor EX SP SN VSS TT1 TT2 TT3 TT4 TB1 TB2 TB3 TB4 cp=1p c0=500f
+ct0 EX SP {c0 - 30f}
+cb0 EX SN {c0 - 30f}
 cpp SP VSS {cp}
 cpn SN VSS {cp}
 * top half trims

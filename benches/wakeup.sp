@@ -48,6 +48,12 @@ let tstop = vecmax(time)
 
 * average the supply current over the last 10 us of power-down
 let vout = v(outp) - v(outn)
+
+* write the output waveform for the datasheet's wake-up plot
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt vout i(vvdd)
+
 meas tran ipd avg i(vvdd) from=40u to=50u
 
 * take the sample read 45 us after the release as the settled value

@@ -58,9 +58,13 @@ as ``make test`` starts it, and a single-bench run is
    * - R5
      - Changing the injection on a clock edge spoiled the sample read.
      - major
-     - INJ, SWAP and STEN pass latches that are transparent only in P1.
-     - selftest bench: both steps and PASS.
-     - Fixed. Re-run at every corner by the whole run's selftest rows.
+     - INJ, SWAP and STEN pass latches that are transparent only in P1; the sequencer reads
+       the second strobe after a change.
+     - selftest bench: both steps and PASS; sequencer bench: the read timing.
+     - Fixed. Re-run at every corner by the whole run's selftest rows. The sequencer bench
+       checks the codes seen at each strobe, and that a comparator right only at the second
+       strobe after a change gives PASS while one wrong only there fails (failures = 0,
+       ``signoff sim signoff/flacap.toml sequencer --corner tt``).
    * - R6
      - The window margin was 24 mV, not 48 mV.
      - major
@@ -73,8 +77,12 @@ as ``make test`` starts it, and a single-bench run is
      - A repeated self-test could show the previous run's PASS.
      - major
      - A synchronised ST rising edge starts a run and clears PASS and DONE.
-     - tests/test_sequencer.py (Icarus, pass-then-fail rerun).
-     - Fixed. The sequencer's own bench is to carry the same rerun (open).
+     - tests/test_sequencer.py (Icarus, pass-then-fail rerun); sequencer bench
+       (tb/sequencer_tb.sv around the channel model).
+     - Fixed. The sequencer bench's rerun case (a passing run, then the part's rest offset
+       moved to 15 fF and ST raised again without reset: DONE falls, PASS clears, the rerun
+       fails) is among its checks; failures = 0 (``signoff sim signoff/flacap.toml sequencer
+       --corner tt``).
    * - D1
      - The S&H input caps carried the last sample into the next reset level: an 8.6 mV change
        one sample after a full-scale reversal.

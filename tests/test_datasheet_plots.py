@@ -1,0 +1,63 @@
+"""Tests of the datasheet plot script's readers (scripts/datasheet_plots.py)."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_plots as plots  # noqa: E402
+
+
+def test_wave_reads_named_columns():
+    text = " time vout vca\n 0 0.1 -0.2\n 1e-6 0.3 -0.4\n"
+    columns = plots.wave(text)
+    assert columns["time"] == [0.0, 1e-6]
+    assert columns["vout"] == [0.1, 0.3]
+    assert columns["vca"] == [-0.2, -0.4]
+
+
+def test_wave_fails_on_a_short_line():
+    with pytest.raises(plots.BadInput):
+        plots.wave("time vout\n0 1\n1e-6\n")
+
+
+def test_wave_fails_on_garbage():
+    with pytest.raises(plots.BadInput):
+        plots.wave("time vout\n0 1\n1e-6 abc\n")
+
+
+def test_wave_fails_when_empty():
+    with pytest.raises(plots.BadInput):
+        plots.wave("")
+
+
+def test_log_points_keep_sign_and_order():
+    text = "point_dc_ff = -60\npoint_held_v = -0.36\npoint_dc_ff = 60\npoint_held_v = 0.35\n"
+    assert plots.log_points(text) == [(-60.0, -0.36), (60.0, 0.35)]
+
+
+def test_log_points_fail_on_a_lost_value():
+    with pytest.raises(plots.BadInput):
+        plots.log_points("point_dc_ff = -60\npoint_dc_ff = 60\npoint_held_v = 0.35\n")
+
+
+def test_spread_orders_corners_and_keeps_values():
+    rows = [{"row": "settling", "where": "fast", "value": "0.6"},
+            {"row": "settling", "where": "tt", "value": "0.75"},
+            {"row": "settling", "where": "slow", "value": "1.5"}]
+    assert plots.spread(rows)["settling"] == [("tt", 0.75), ("slow", 1.5), ("fast", 0.6)]
+
+
+def test_spread_fails_on_an_unread_value():
+    with pytest.raises(plots.BadInput):
+        plots.spread([{"row": "settling", "where": "tt", "value": ""}])
+
+
+def test_position_between_limits():
+    assert plots.position(6.0, 5.82, 6.18) == pytest.approx(0.5)
+    assert plots.position(1.5, 0.0, 3.0) == pytest.approx(0.5)
+    assert plots.position(3.0, 0.0, 3.0) == pytest.approx(1.0)
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert plots.main(["datasheet_plots.py", str(tmp_path / "none"), str(tmp_path / "out")]) == 1

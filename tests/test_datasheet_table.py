@@ -1,0 +1,53 @@
+"""Tests of the datasheet's characteristics table (scripts/datasheet_table.py)."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_table as table  # noqa: E402
+
+
+def full_rows(value="1.0"):
+    return [{"row": row, "where": "tt", "value": value} for row, *_ in table.ROWS]
+
+
+def test_least_typical_greatest_in_both_orders():
+    for order in ([("slow", "5.9"), ("tt", "6.0"), ("fast", "6.1")],
+                  [("fast", "6.1"), ("tt", "6.0"), ("slow", "5.9")]):
+        rows = full_rows() + [{"row": "sensitivity", "where": w, "value": v} for w, v in order]
+        rows = [r for r in rows if not (r["row"] == "sensitivity" and r["value"] == "1.0")]
+        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+                    if l.startswith("| Sensitivity, capacitors"))
+        cells = [c.strip() for c in line.split("|")]
+        assert cells[2:5] == ["5.9", "6", "6.1"]
+
+
+def test_single_typical_figure_has_no_range():
+    line = next(l for l in table.characteristics(table.figures(full_rows("0.9"))).splitlines()
+                if l.startswith("| Output noise"))
+    cells = [c.strip() for c in line.split("|")]
+    assert cells[2:5] == ["", "0.9", ""]
+
+
+def test_missing_row_fails():
+    rows = [r for r in full_rows() if r["row"] != "noise"]
+    with pytest.raises(table.BadInput):
+        table.characteristics(table.figures(rows))
+
+
+def test_garbled_value_fails():
+    with pytest.raises(table.BadInput):
+        table.figures([{"row": "noise", "where": "tt", "value": "n/a"}])
+
+
+def test_replace_keeps_text_around_markers():
+    text = f"head\n{table.BEGIN}\nold\n{table.END}\ntail\n"
+    new = table.replace(text, "| t |", "run X")
+    assert new.startswith("head\n") and new.endswith("tail\n")
+    assert "old" not in new and "| t |" in new and "run X" in new
+
+
+def test_replace_without_markers_fails():
+    with pytest.raises(table.BadInput):
+        table.replace("no markers", "| t |", "run X")

@@ -238,3 +238,21 @@ block bench kept outside the repository while the block was designed, named as s
     at slow_cap (attempts 3 of 3); RS cannot grow much, because its window ends at 1 us and
     slow_cap already reads 0.80 us.
 
+
+48. The sequencer's flow stopped in the power grid (PDN-0185): the 47 um core is narrower than
+    the platform's TopMetal strap pitch (75.6 um, offset 13.6 um). Fix: the flow's own grid,
+    flow/pdn.tcl, with Metal1 rails and TopMetal1 straps inside the core.
+
+49. With a TopMetal1/TopMetal2 ring around that core, the route of the clk pin met a Metal3
+    spacing violation against the ring's via stack, which detailed routing took 98 s to repair.
+    Fix: no ring, the straps inside the core, and a 4 um core margin; routing then takes 10 s
+    with no violation.
+
+50. The model bench's capacitance deck, run at 100 kHz, read Cs 2.4 % low at slow, which put
+    model_agreement at -2.49 % there. Cause: at 1.08 V and -40 C the S&H switches reach a few
+    hundred kohm, so their RC took part of the charge at that frequency. Fix: the capacitances
+    are measured at 1 kHz.
+
+51. The model bench's DC gain deck first closed the OTA's loop with 100 Mohm resistors and read
+    the gain about 10 % low. Cause: the OTA's output resistance is near 10 Mohm, so the
+    resistors loaded it. Fix: bench sources that load no output set the operating point.
