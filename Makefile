@@ -37,8 +37,8 @@ layout: build/layout/ca_core.gds doc/ca_core_layout.png
 build/layout/ca_core.gds: layout/ca_core.tcl spice/ota.spice spice/cmfb.spice
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/ca_core.tcl
-doc/ca_core_layout.png: build/layout/ca_core.gds layout/plot_ca_core.py
-	$(PYTHON_EXE) layout/plot_ca_core.py $< $@
+doc/ca_core_layout.png: build/layout/ca_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py core $< $@
 
 channel: rtl pydeps
 	$(SIM) channel --corner tt --out build/channel
@@ -119,8 +119,8 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 flow: doc/sequencer_layout.png
 $(FLOW_GDS): rtl/sequencer.sv $(wildcard flow/*.sh flow/*.mk flow/*.sdc flow/*.tcl) flow/figures.py
 	flow/run.sh build/flow || { rm -f $@; exit 1; }
-doc/sequencer_layout.png: $(FLOW_GDS) flow/plot_layout.py
-	$(PYTHON_EXE) flow/plot_layout.py $< $@
+doc/sequencer_layout.png: $(FLOW_GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py block $< $@
 
 clean:
 	rm -rf build spec

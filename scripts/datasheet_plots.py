@@ -6,18 +6,18 @@
 RUN_DIR is a run's spec folder (build/signoff/flacap/spec after `signoff run`), which holds
 values.csv and each bench's run folders. Writes transfer.png, settling.png, wakeup.png and
 corners.png into OUT_DIR. MODEL_SWEEP, when given, is the model's linearity table (dC in fF and
-held output in V, one pair a line), drawn over the transistor points. Exits non-zero, writing
+as scripts/model_records.py writes it), drawn over the transistor points. Exits non-zero, writing
 nothing more, when a file is missing or a line does not parse.
 """
 import csv
 import os
-import re
 import sys
+
+import plot_channel
 
 FULL_SCALE_V = 0.36
 IDEAL_V_PER_FF = 6e-3
 CORNER_ORDER = ["tt", "slow", "fast", "slow_cap", "fast_cap"]
-POINT = re.compile(r"^\s*(point_dc_ff|point_held_v)\s*=\s*(\S+)\s*$")
 
 
 class BadInput(Exception):
@@ -29,27 +29,6 @@ def read_text(path):
         raise BadInput(f"missing: {path}")
     with open(path) as handle:
         return handle.read()
-
-
-def log_points(text):
-    """[(dC fF, held V)] from a channel log's point lines."""
-    dcs, helds = [], []
-    for line in text.splitlines():
-        if not line.lstrip().startswith(("point_dc_ff", "point_held_v")):
-            continue
-        match = POINT.match(line)
-        if not match:
-            raise BadInput(f"unparsed point line: {line.strip()!r}")
-        value = float(match[2])
-        if match[1] == "point_dc_ff":
-            dcs.append(value)
-        else:
-            helds.append(value)
-        if len(helds) > len(dcs) or len(dcs) > len(helds) + 1:
-            raise BadInput("point lines out of order")
-    if len(dcs) != len(helds) or len(dcs) < 2:
-        raise BadInput(f"{len(dcs)} dC and {len(helds)} held lines")
-    return list(zip(dcs, helds))
 
 
 def wave(text):
@@ -69,6 +48,24 @@ def wave(text):
         for name, value in zip(names, values):
             columns[name].append(value)
     return columns
+
+
+def sweep_points(text):
+    """[(dC fF, held V)] from the model's linearity table (scripts/model_records.py): the rows of
+    three numbers, dC in fF, held output in mV and deviation in % FS."""
+    pairs = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            continue
+        pairs.append((values[0], values[1] * 1e-3))
+    if len(pairs) < 2:
+        raise BadInput(f"the model sweep has {len(pairs)} points")
+    return pairs
 
 
 def spread(rows):
@@ -97,26 +94,23 @@ def plot_transfer(run_dir, out, sweep_path):
                                       gridspec_kw={"height_ratios": [3, 1.4]})
     top.plot([-60, 60], [-360, 360], "-", color="0.7", label="6 mV/fF")
     if sweep_path:
-        pairs = []
-        for line in read_text(sweep_path).splitlines():
-            if not line.strip() or line.startswith("#"):
-                continue
-            fields = line.split()
-            if len(fields) != 2:
-                raise BadInput(f"unparsed sweep line: {line!r}")
-            pairs.append((float(fields[0]), float(fields[1])))
+        pairs = sweep_points(read_text(sweep_path))
+        print(f"transfer: model sweep, {len(pairs)} points")
         top.plot([p[0] for p in pairs], [p[1] * 1e3 for p in pairs], "-", color="C7", lw=0.8,
                  label="model, tt")
         bottom.plot([p[0] for p in pairs],
                     [(p[1] - IDEAL_V_PER_FF * p[0]) / FULL_SCALE_V * 100 for p in pairs],
                     "-", color="C7", lw=0.8)
     for index, corner in enumerate(["tt", "slow", "fast"]):
-        pairs = log_points(read_text(os.path.join(run_dir, "channel", corner, "run.log")))
+        try:
+            pairs = plot_channel.points(read_text(os.path.join(run_dir, "channel", corner, "run.log")))
+        except plot_channel.BadLog as error:
+            raise BadInput(f"channel log at {corner}: {error}") from None
         print(f"transfer: {corner}, {len(pairs)} points")
-        top.plot([p[0] for p in pairs], [p[1] * 1e3 for p in pairs], "o", color=f"C{index}",
+        top.plot([p[0] for p in pairs], [p[1] for p in pairs], "o", color=f"C{index}",
                  label=f"{corner}, extracted core")
         bottom.plot([p[0] for p in pairs],
-                    [(p[1] - IDEAL_V_PER_FF * p[0]) / FULL_SCALE_V * 100 for p in pairs],
+                    [(p[1] * 1e-3 - IDEAL_V_PER_FF * p[0]) / FULL_SCALE_V * 100 for p in pairs],
                     "o-", color=f"C{index}")
     top.set_ylabel("OUTP - OUTN (mV)")
     top.legend(fontsize=7, loc="upper left")

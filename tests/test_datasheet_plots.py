@@ -31,16 +31,6 @@ def test_wave_fails_when_empty():
         plots.wave("")
 
 
-def test_log_points_keep_sign_and_order():
-    text = "point_dc_ff = -60\npoint_held_v = -0.36\npoint_dc_ff = 60\npoint_held_v = 0.35\n"
-    assert plots.log_points(text) == [(-60.0, -0.36), (60.0, 0.35)]
-
-
-def test_log_points_fail_on_a_lost_value():
-    with pytest.raises(plots.BadInput):
-        plots.log_points("point_dc_ff = -60\npoint_dc_ff = 60\npoint_held_v = 0.35\n")
-
-
 def test_spread_orders_corners_and_keeps_values():
     rows = [{"row": "settling", "where": "fast", "value": "0.6"},
             {"row": "settling", "where": "tt", "value": "0.75"},
@@ -61,3 +51,17 @@ def test_position_between_limits():
 
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert plots.main(["datasheet_plots.py", str(tmp_path / "none"), str(tmp_path / "out")]) == 1
+
+
+def test_sweep_points_from_the_model_table():
+    text = ("Model linearity sweep\n\nsensitivity (best straight line)   5.9990 mV/fF\n"
+            "    dC (fF)   held (mV)   deviation (% FS)\n"
+            "      -60.0   -358.0393            0.00694\n"
+            "       60.0    361.8   -0.00694\n")
+    assert plots.sweep_points(text) == [(-60.0, pytest.approx(-0.3580393)),
+                                        (60.0, pytest.approx(0.3618))]
+
+
+def test_sweep_points_fail_without_rows():
+    with pytest.raises(plots.BadInput):
+        plots.sweep_points("Model linearity sweep\nnothing here\n")

@@ -85,3 +85,35 @@ The sequencer's RTL runs inside ngspice through the XSPICE d_cosim model with Ic
 bridges read the analog inputs at VDD/2 (one threshold, so a slow clock edge gives one posedge),
 dac bridges give the outputs, and a kit standard-cell buffer (sg13g2_buf_1) behind each one
 drives the analog net with transistors. Build the .vvp first (`make rtl`).
+
+## Channel model
+
+`model/flacap.sv` computes each held sample as the charge amplifier's ideal output
+VREF dC / Cf, divided by 1 + 1/(A beta) with beta = Cf / (Cf + Csense), then the S&H's
+Cs/Cfb divided by its own 1 + 1/(A beta). Each A falls with the output swing as a quartic fit,
+which is where the model's nonlinearity comes from. The sample is what has settled, with the
+fitted time constant, between PEX and the end of P2; the offset is the extracted channel's
+systematic output at dC = 0. After PD falls the samples are not valid until the bias has
+started and WAKE has run for its two periods. Each noise term of the noise bench is added as
+an independent Gaussian draw per sample from its own fixed seed, so the model's spectrum is
+white, and noise below 10 kHz (the noise bench's lower limit) is not in it.
+
+The model bench (`scripts/model_bench.py`) fills every parameter from its own block runs at
+the corner (`benches/model/`): the capacitances from 1 kHz AC currents into sources that hold
+every plate at its P2 level, the gains from DC runs of each OTA in its own feedback network,
+the time constant and the PEX delay from a step of the charge transfer, the bias start-up from
+a PD release, and the noise terms from the noise deck. It then holds the model's sensitivity
+to a short transistor run of the whole channel (dC of -60, 0 and +60 fF) at the same corner.
+
+## Sequencer layout
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD flow (synthesis with read_slang,
+floorplan, place, clock tree, route, finish) on one thread, and times the routed netlist with
+its parasitics in OpenSTA at the standard cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners, one at a time, with a 5 % derate. These are the kit's only slow and fast standard-cell
+corners, so the slow timing is at 125 C rather than the channel's -40 C. The extraction rules
+are nominal, so the script scales the capacitance by 1.12 at slow and 0.88 at fast. The core
+is 47 um wide, narrower than the platform's TopMetal strap pitch, so the flow has its own
+power grid (`flow/pdn.tcl`) with no ring. CLK is constrained at its 10 us period. The worst
+setup path is ST into its synchroniser, which has a 2 ns bound, and the register-to-register
+paths have microseconds of slack.
