@@ -9,6 +9,7 @@
 #   make flow                   the sequencer through the stock OpenROAD flow, and its layout picture
 #   make model-linearity        the model's 121-point sweep over +/-60 fF at typical (datasheet)
 #   make model-noise            a long noise record of the model at typical, with its spectrum (datasheet)
+#   make datasheet              the datasheet's plots and characteristics table from the last make test
 #   make selftest-rest          the self-test at typical with the sensor at rest offsets (datasheet)
 #   make rest-capacitance       the channel at typical with 450 and 550 fF sensors (datasheet)
 SHELL := /bin/bash
@@ -18,7 +19,7 @@ SIM := signoff sim signoff/flacap.toml
 
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings flow selftest-rest rest-capacitance model-linearity model-noise clean
+.PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings flow selftest-rest rest-capacitance model-linearity model-noise datasheet clean
 
 all: rtl
 
@@ -67,6 +68,15 @@ model-linearity: $(MODEL_PARAMS) pydeps
 	$(PYTHON) scripts/model_records.py linearity $(MODEL_PARAMS) build/model_linearity.txt build/model_linearity.png
 model-noise: $(MODEL_PARAMS) pydeps
 	$(PYTHON) scripts/model_records.py noise $(MODEL_PARAMS) build/model_noise.txt build/model_noise.png
+
+# The datasheet's plots and table from the whole run that make test leaves in build/signoff;
+# name that run in RUN (for example RUN="the whole run of commit abc1234").
+RUN ?= the whole signoff run in build/signoff/flacap
+datasheet: model-linearity model-noise
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/flacap/spec build/datasheet build/model_linearity.txt
+	for plot in transfer settling wakeup corners; do cp build/datasheet/$$plot.png doc/datasheet_$$plot.png; done
+	cp build/model_noise.png doc/datasheet_noise.png
+	$(PYTHON) scripts/datasheet_table.py build/signoff/flacap/spec/values.csv doc/datasheet.md "$(RUN)"
 
 selftest-rest: rtl
 	$(SIM) selftest --corner tt --at rest=-10,-8,-7,5,6,7,10 --out build/selftest_rest

@@ -97,7 +97,7 @@ def plot_transfer(run_dir, out, sweep_path):
         pairs = sweep_points(read_text(sweep_path))
         print(f"transfer: model sweep, {len(pairs)} points")
         top.plot([p[0] for p in pairs], [p[1] * 1e3 for p in pairs], "-", color="C7", lw=0.8,
-                 label="model, tt")
+                 label="model, tt (every 10 fF)")
         bottom.plot([p[0] for p in pairs],
                     [(p[1] - IDEAL_V_PER_FF * p[0]) / FULL_SCALE_V * 100 for p in pairs],
                     "-", color="C7", lw=0.8)
@@ -146,7 +146,7 @@ def plot_settling(run_dir, out):
     bottom.set_ylim(-2, 2)
     for edge in (-0.36, 0.36):
         bottom.axhline(edge, color="0.5", lw=0.8, ls="--")
-    bottom.set_xlabel("time (us), +60 fF sample, PEX rises near 35.9 us")
+    bottom.set_xlabel("time (us), +60 fF sample, PEX rises near 35.8 us")
     bottom.set_ylabel("from final (mV)")
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()

@@ -5,7 +5,8 @@
 
 Reads the run's spec/values.csv and replaces the text between the two marker lines of the
 datasheet with a table: each row's least, typical (tt) and greatest figure over the corners
-that the run judged, with its view and bench. Exits non-zero, changing nothing, when the file
+that the run judged, with its view and bench. Where a row prints several figures at tt (one
+per loop, say), the typical column shows the worst of them. Exits non-zero, changing nothing, when the file
 is missing, a row named below has no figure, or a value does not parse.
 """
 import csv
@@ -22,7 +23,7 @@ ROWS = [
     ("channel_corners", "Worst held-sample error, +/-60 fF", "% FS", CORE, "channel"),
     ("settling", "Settling to 0.36 mV after PEX", "us", CORE, "channel"),
     ("memory", "Memory after a full-scale reversal", "mV", CORE, "channel"),
-    ("offset", "Input-referred offset, 3 sigma of 30 samples", "fF", CORE, "offset"),
+    ("offset", "Input-referred offset, mean -/+ 3 sigma of 30 samples", "fF", CORE, "offset"),
     ("noise", "Output noise per sample (estimate from .noise)", "mV rms", CORE, "noise"),
     ("active_current", "Supply current, sampling at 100 kS/s", "uA", CORE, "channel"),
     ("powerdown_current", "Supply current in power-down", "uA", CORE, "wakeup"),
@@ -36,6 +37,10 @@ ROWS = [
     ("model_agreement", "Model sensitivity against the transistors", "%", "model and " + CORE, "model"),
     ("nonlinearity", "Nonlinearity over +/-60 fF", "% FS", "model", "model"),
 ]
+
+
+# rows whose typical column shows the least of several figures at tt (one per loop)
+LOW_IS_WORSE = {"stability", "stability_cm", "ota_gain", "sensitivity"}
 
 
 class BadInput(Exception):
@@ -69,7 +74,8 @@ def characteristics(table):
         values = [value for _, value in entries]
         at_tt = [value for where, value in entries if where == "tt"]
         corners = list(dict.fromkeys(where for where, _ in entries))
-        typical_text = number(max(at_tt)) if at_tt else ""
+        worst_at_tt = min if row in LOW_IS_WORSE else max
+        typical_text = number(worst_at_tt(at_tt)) if at_tt else ""
         if len(values) == 1 and at_tt:
             low_text, high_text = "", ""
         else:

@@ -51,3 +51,17 @@ def test_replace_keeps_text_around_markers():
 def test_replace_without_markers_fails():
     with pytest.raises(table.BadInput):
         table.replace("no markers", "| t |", "run X")
+
+
+def test_typical_is_the_worst_loop_in_both_orders():
+    for order in (["70", "95"], ["95", "70"]):
+        rows = [r for r in full_rows() if r["row"] != "stability"]
+        rows += [{"row": "stability", "where": "tt", "value": v} for v in order]
+        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+                    if l.startswith("| Phase margin, differential"))
+        assert [c.strip() for c in line.split("|")][2:5] == ["70", "70", "95"]
+        rows = [r for r in full_rows() if r["row"] != "startup"]
+        rows += [{"row": "startup", "where": "tt", "value": v} for v in order]
+        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+                    if l.startswith("| Bias start-up"))
+        assert [c.strip() for c in line.split("|")][2:5] == ["70", "95", "95"]

@@ -45,27 +45,40 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 | clkgen | spice/clkgen.spice | non-overlapping phases from CLK, the reset-sample window RS (0.5 to 1 us from the rise of P2, PEX after it), PSTB before the end of hold, WAKE for two periods after PD |
 | wcomp, latch | spice/wcomp.spice, spice/latch.spice | 75-unit rppd ladder (taps 33/37/53/57), two 4-input StrongARM latches with NAND SR latches, input swap |
 | sequencer | rtl/sequencer.sv, spice/seq.spice | zero, +40 fF, -40 fF; PASS and DONE; in ngspice through d_cosim |
+| model | model/flacap.sv | real-number model of the channel and its window comparator (flacap_model), and with the sequencer (flacap_model_top) |
+
+The model's parameters come from block runs at each corner (`benches/model/`, driven by
+`scripts/model_bench.py`): the extracted core's Cf and sense-node capacitance, the OTA's gain
+against output swing in the charge amplifier's and the S&H's loops, the S&H's Cs/Cfb, the
+settling time constant, the bias start-up and the noise terms of the noise bench. The
+sequencer's self-checking testbench (`tb/sequencer_tb.sv`) runs around the model, its reset
+test (`tb/sequencer_reset_tb.sv`) runs on the sequencer alone, and `flow/run.sh` takes the
+sequencer through the stock OpenROAD flow on sg13g2_stdcell.
+
+The user guide, with the pins, the timing, the self-test procedure and the electrical
+characteristics over the corners, is the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
 Every deck that includes the charge-amplifier core simulates its C-extracted netlist (ca_core is
 drawn, `layout/ca_core.tcl`); the other blocks are simulated from their schematics. The figures
 below come from the whole `signoff run signoff/flacap.toml` that `.ci/run` made on a clean
-clone of commit f3d8b10; each is the worst over the corners that its row names, and the run
-leaves its table in `build/signoff/flacap/spec/table.md`. It ended SIGNOFF OPEN: every row
-that it judged was met except memory at slow_cap, which stands in `signoff/pending` with the
-parts not built yet.
+clone of commit c95246d, the same run as the datasheet's electrical characteristics
+([doc/datasheet.md](doc/datasheet.md), which gives min, typ and max); each is the worst over
+the corners that its row names. The run leaves its table in
+`build/signoff/flacap/spec/table.md`. It ended SIGNOFF OPEN: every row that it judged was met
+except memory at slow_cap, which stands in `signoff/pending`.
 
 | row | limit | worst figure | where | view | bench |
 |---|---|---|---|---|---|
 | channel_tt (main function) | error <= 3 % FS | 0.74 % | tt | extracted core | channel |
 | channel_corners | error <= 3 % FS | 0.74 % | tt (0.60 % least) | extracted core | channel |
-| sensitivity | 5.82 to 6.18 mV/fF | 6.003 to 6.010 mV/fF | tt, slow, fast | extracted core | channel |
+| sensitivity | 5.82 to 6.18 mV/fF | 6.003 to 6.009 mV/fF | tt, slow, fast | extracted core | channel |
 | settling (0.36 mV) | <= 3 us | 1.58 us | slow_cap | extracted core | channel |
 | offset, 3 sigma of 30 samples | +/-2 fF | 1.70 fF | tt | extracted core | offset |
 | noise (estimate from .noise) | <= 1.2 mV rms | 0.90 mV | tt | extracted core | noise |
 | wake-up | <= 50 us | 24.9 us | slow | extracted core | wakeup |
-| self-test step | 228 to 252 mV | 239.45 mV | slow_cap | extracted core | selftest |
+| self-test step | 228 to 252 mV | 239.5 mV | slow_cap | extracted core | selftest |
 | self-test PASS | 1 | 1 | every corner | extracted core | selftest |
 | active current | <= 500 uA | 254 uA | tt | extracted core | channel |
 | power-down current (stretch) | <= 2 uA | 1.37 uA | fast | extracted core | wakeup |
@@ -73,15 +86,26 @@ parts not built yet.
 | stability (five differential loops) | >= 60 deg | 64.5 deg (CA autozero) | slow | extracted core | loops |
 | stability_cm (five CM loops) | >= 45 deg | 86.6 deg | slow_cap | extracted core | loops |
 | bias start-up | <= 50 us | 1.04 us | slow | schematic | bias |
+| model_agreement | +/-2 % | -0.17 % | tt (-0.12 % at slow) | model against extracted core | model |
+| nonlinearity (stretch) | <= 0.1 % FS | 0.012 % | fast_cap | model | model |
+| sequencer_bench | 0 failures | 0 | no corner | model and RTL in Icarus | sequencer |
+| sequencer_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus | sequencer |
+| flow_route | 0 violations | 0 | no corner | routed sequencer | flow |
+| flow_setup, 5 % derate | >= 0 ns | 1.73 ns | cells' slow corner | routed sequencer | flow |
+| flow_hold, 5 % derate | >= 0 ns | 0.14 ns | cells' fast corner | routed sequencer | flow |
+| flow_area (stretch, reported) | none | 1956 um2 core | no corner | routed sequencer | flow |
 | memory after a full-scale reversal (own row) | <= 0.36 mV | 0.40 mV (pending) | slow_cap | extracted core | channel |
+| model_sensitivity (own row) | 5.82 to 6.18 mV/fF | 5.999 mV/fF | tt | model | model |
 | reset window RS (own row) | 0.5 to 1 us | 0.65 to 0.80 us | five corners | schematic | clock |
 | RS fall to PEX rise (own row) | >= 20 ns | 40.4 ns | slow | schematic | clock |
 | core_stability (signoff/core.toml) | >= 60 deg | 91.0 deg | fast | extracted | core |
 
 The sensitivity at the capacitor corners (a stretch row, reported) is 5.60 and 6.49 mV/fF at
-slow_cap and fast_cap, because the MIM tolerance scales Cf against the sensor. The whole run
-took 2303 s on 8 cores, with a 30-sample self-test mismatch run sharing the machine for its
-first 10 minutes.
+slow_cap and fast_cap, because the MIM tolerance scales Cf against the sensor. The model bench
+holds the model, with every parameter from its own block runs at the corner, to a short
+transistor run of the channel at the same corner. The planted faults (Ccc driven from EX, a
+Cf unit on EXB in the drawn core, a fifth unit in the S&H's Cfb, and PASS taken from the last
+reading) are each caught by their row in the same run.
 
 The drawn core passes DRC and LVS (`signoff run signoff/core.toml`, 39975 um2, 1887 fF of
 extracted wiring), and its planted fault cf_unit_on_exb is caught by LVS.
@@ -108,8 +132,9 @@ its error in % of full scale. A copy of that plot from the run named in the resu
 
     make test
 
-runs the project's own tests (`pytest tests`: the plot script, and the sequencer's rerun case
-in Icarus), builds the core's GDS with Magic (`make layout` also draws its picture), then runs
+runs the project's own tests (`pytest tests`: the plot and datasheet scripts, the model
+bench's and the flow's report readers, the sequencer bench's log reader, and the sequencer's
+rerun case in Icarus), builds the core's GDS with Magic (`make layout` also draws its picture), then runs
 `signoff run` on each configuration in `signoff/`: `flacap.toml` for the channel and `core.toml`
 for the drawn core (DRC, LVS, C extraction and core_stability on the extracted netlist). CI
 (`.ci/run`) installs what it uses, runs `make test`, and prints `signoff/pending` and its run
@@ -119,7 +144,10 @@ Longer runs, recorded when made: `make wakeup-clock-stopped` (the wake-up bench 
 stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the self-test,
 doc/selftest_mismatch.md), `make latch-offset` (30 mismatch samples of one comparator latch),
 `make -j3 crossings` (each block's shortest bench at the five corner crossings,
-doc/crossings.md).
+doc/crossings.md), `make flow` (the sequencer's flow and its layout picture), `make
+model-linearity` and `make model-noise` (the model's long records), `make selftest-rest` and
+`make rest-capacitance` (the datasheet's sensor cases), and `make datasheet` (its plots and
+table from the last whole run).
 
 ## Tools needed
 
@@ -129,9 +157,12 @@ doc/crossings.md).
   all that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI PSP models), Icarus Verilog with
   ngspice's ivlng bridge for d_cosim, GNU make, Python 3 with matplotlib and pytest.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys with read_slang
+  built in, OpenROAD and OpenSTA, for the sequencer's flow; Magic and KLayout for the core.
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide and electrical characteristics.
 - `doc/design_review.rst`: the review table (R1 to R6, S1, D1 and the later cases) with the run that covers each.
 - `doc/failures.md`: each design failure met, its cause and fix.
 - `doc/design.md`: the reasoning behind each block's topology and sizes.

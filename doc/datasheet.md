@@ -1,0 +1,246 @@
+# Flacap capacitive front end
+
+Flacap reads a MEMS accelerometer's differential sense capacitor and gives you a held
+differential voltage of 6 mV/fF over +/-60 fF (full scale 360 mV) at 100 kS/s. It runs from
+1.2 V (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2 sg13_lv devices. The channel is a fully
+differential switched-capacitor charge amplifier with correlated double sampling (CDS), so the
+OTA's offset, its flicker noise and the sense nodes' kT/C are removed in every sample. A
+power-down pin cuts the supply current to about 1 uA, the channel wakes within 25 us, and a
+self-test injects +/-40 fF from on-chip capacitors so that a tester can check the part without
+shaking it.
+
+## Block diagram
+
+```
+            VREF ──> drv ──> EX ──┬─ C_T ─ SP ─┬──────────────┐
+                      └────> EXB  └─ C_B ─ SN ─┤  Ccc, Ct,    │
+ CLK ──> clkgen ── phases ──> all              │  charge amp  ├─ CAP/CAN ──> S&H ──> OUTP/OUTN
+ PD  ──> bias, clkgen                          │  (CDS, Cf)   │                  │
+ ST, RST_N ──> sequencer ── INJ, SWAP, STEN ───┘──────────────┘      window comparator
+                  ^── LO, HI ─────────────────────────────────────────────┘
+                  └──> PASS, DONE
+```
+
+The excitation drivers swing the sensor's common plate EX between VSS and VREF, and the
+complementary EXB drives an on-chip 500 fF capacitor (Ccc) on each sense node, so that the
+sensor's common-mode charge never reaches the virtual ground. The charge amplifier integrates
+the difference on Cf = 150 fF per side. The sample-and-hold (S&H) samples the amplifier's reset
+level, then holds only the change that the charge transfer makes. The window comparator and the
+sequencer are used only in self-test.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V supply and ground |
+| VREF | input | 0.9 V excitation reference; the gain is proportional to it |
+| VCM | input | 0.54 V common-mode reference for the inputs and outputs |
+| CLK | input | 100 kHz sample clock, 50 % duty; high is the hold phase P1 |
+| PD | input | power-down, active high |
+| ST | input | self-test start, asynchronous; a rising edge starts one run |
+| RST_N | input | sequencer reset, asynchronous, active low |
+| EX | output | drive of the sensor's common plate (proof mass), VSS to VREF |
+| SP, SN | input | the sensor's two fixed plates (C_T on SP, C_B on SN) |
+| OUTP, OUTN | output | held differential output, centred on VCM |
+| PASS | output | self-test result, valid while DONE is high |
+| DONE | output | self-test finished; low while a run is in progress |
+
+The output is defined as OUTP - OUTN = 6 mV/fF x (C_T - C_B), with VREF = 0.9 V. The sensor is
+expected to have 500 fF per side at rest and up to about 1 pF of parasitic capacitance from each
+sense node to ground. Load each output with no more than 2 pF.
+
+## Normal operation
+
+Apply the supplies and references, hold PD high until they are stable, then release PD and run
+CLK. Every CLK period gives you one sample. The phases that the clock generator makes from CLK
+are shown below for one period, with the delays that the clock bench measured at tt.
+
+```
+CLK   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________/‾‾‾‾‾‾‾‾‾
+P1    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________/‾‾‾‾‾‾‾‾  hold, autozero
+P2    ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  transfer
+P2E   ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________  S&H input on CAP/CAN
+RS    ____________________/‾‾‾‾‾‾‾\___________________________________  S&H takes the reset level
+PEX   ____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  EX at VREF
+OUT   ====valid====><======== settling ======================><==valid===
+```
+
+| Event | Typ (tt), from the CLK edge |
+|---|---|
+| PSTB rises (comparator strobe, self-test only) | 0 ns after CLK falls |
+| P1E falls, then P1 (autozero opens) | 16 ns, 18 ns |
+| P2 and RS rise | 26 ns |
+| P2E rises (S&H input switches close) | 0.22 us |
+| RS falls (reset level sampled) | 0.75 us |
+| PEX rises (EX to VREF, charge transfer) | 0.79 us |
+| P2E falls (sample taken) | 2 ns after CLK rises |
+| P2 and PEX fall | 5 ns |
+| P1 rises (hold) | 13 ns |
+
+The sample is held through the whole of P1, so you read OUTP - OUTN while CLK is high,
+about 5 us a sample. A sample reflects the sensor's capacitance during the preceding low half
+of CLK. The output settles to 0.36 mV (0.1 % of full scale) within 1.6 us of PEX at the
+slowest corner, so the held sample is complete with wide margin.
+
+The plots on this page are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the
+whole run named under the electrical characteristics, unless a caption names another run.
+The figure below shows the held output against dC at three corners (channel bench, schematic
+with the extracted core), with the model's sweep at tt, and the error against 6 mV/fF in % of
+full scale. The model's line sits 0.5 % FS high because it carries the channel's 1.9 mV output
+at dC = 0.
+
+![transfer curve](datasheet_transfer.png)
+
+The settling of CAP - CAN and of the output after PEX rises, in the +60 fF sample at tt
+(channel bench, schematic with the extracted core), with the 0.36 mV band dashed:
+
+![settling](datasheet_settling.png)
+
+### Sensor rest capacitance
+
+The on-chip Ccc is sized for a sensor of 500 fF per side. When the sensor's rest capacitance
+differs, part of its common-mode charge is left on the sense nodes and the sensitivity moves.
+The table gives the channel bench's figures at tt with the sensor's rest capacitance moved
+(`make rest-capacitance`, which runs `signoff sim signoff/flacap.toml channel --corner tt --at
+c0ff=450,550`; schematic with the extracted core).
+
+| Rest capacitance per side | Sensitivity | Worst error over +/-60 fF | Held output at dC = 0 |
+|---|---|---|---|
+| 450 fF | 6.143 mV/fF (+2.2 %) | 3.3 % FS | 3.1 mV |
+| 500 fF | 6.009 mV/fF | 0.74 % FS | 1.9 mV |
+| 550 fF | 5.882 mV/fF (-2.1 %) | 2.2 % FS | 0.7 mV |
+
+The sensitivity moves by about 0.43 % for each 10 fF of rest capacitance away from 500 fF.
+Between 450 and 550 fF it stays within 6 mV/fF +/-3 % at tt, but that shift adds to the
+spread over the corners, and at 450 fF the worst error against 6 mV/fF reaches 3.3 % of full
+scale. Choose a sensor close to 500 fF per side.
+
+## Power-down and wake-up
+
+Driving PD high stops the bias generator, opens the comparator's ladder and freezes the phases
+in the P1 state with EX at VSS. The supply current falls to 1.4 uA at the fast corner and 85 C, the worst case. The clock can keep
+running in power-down. After PD falls, the bias starts within about 1 us, and the clock
+generator holds WAKE high for two CLK periods, during which the common-mode loops of the charge
+amplifier and the S&H are refreshed fully. The first sample within 0.36 mV of its final value
+comes 15 us (tt) to 25 us (slow) after PD falls. Discard the samples before that.
+
+The wake-up at tt (wakeup bench, schematic with the extracted core): the output in the upper
+plot is held in P1 and returns near zero in each P2, and the lower plot is the supply current.
+
+![wake-up](datasheet_wakeup.png)
+
+## Self-test
+
+The self-test checks the whole signal path from the sense nodes to the output. Run it as
+follows:
+
+1. Keep the sensor at rest and the channel sampling (PD low, CLK running).
+2. Raise ST. It is synchronised to CLK, so hold it high for at least two CLK periods.
+3. Wait for DONE to fall, then to rise again (about 9 periods, 90 us).
+4. Read PASS while DONE is high. PASS and DONE hold until the next rising edge of ST or RST_N.
+
+During the run the sequencer injects zero, then +40 fF, then -40 fF through the on-chip 20 fF
+test capacitors, and the window comparator checks each held sample against thresholds at
+192 mV and 288 mV (16/75 and 24/75 of VREF). The zero step must read below 192 mV, and each
+40 fF step must read between 192 mV and 288 mV (240 mV nominal). A rerun without reset clears
+PASS and DONE at its start.
+
+The window is absolute, so the sensor's own rest offset adds to every reading. A rest offset shifts the zero reading and moves the
++40 fF reading up and the swapped -40 fF reading down by the same amount, so the window closes
+from one side. The self-test bench at tt (`make selftest-rest`, which runs `signoff sim
+signoff/flacap.toml selftest --corner tt --at rest=...`; schematic with the extracted core) gave
+these results:
+
+| Rest offset (C_T - C_B) | Zero reading | +40 fF reading | -40 fF reading | PASS |
+|---|---|---|---|---|
+| -10 fF | -58.2 mV | 181.7 mV | -298.2 mV | 0 |
+| -8 fF | -46.2 mV | 193.7 mV | -286.2 mV | 0 |
+| -7 fF | -40.2 mV | 199.7 mV | -280.2 mV | 1 |
+| 0 fF | 1.9 mV | 241.8 mV | -238.1 mV | 1 |
+| +5 fF | 31.9 mV | 271.8 mV | -208.1 mV | 1 |
+| +6 fF | 37.9 mV | 277.8 mV | -202.1 mV | 1 |
+| +7 fF | 43.9 mV | 283.9 mV | -196.1 mV | 0 |
+| +10 fF | 62.0 mV | 301.9 mV | -178.1 mV | 0 |
+
+PASS is valid for a rest offset between -7 and +6 fF. Keep the sensor's rest offset inside
++/-5 fF so that the comparator's offset (about 4 mV from the +7 fF case, where both readings
+were 4 mV inside the window and the run still failed) and the corners leave margin. A part
+whose rest offset is outside that range fails the self-test even when its signal path is
+good. The row at 0 fF is the whole run's selftest bench at tt.
+
+## Electrical characteristics
+
+VDD = 1.2 V, VREF = 0.9 V, VCM = 0.54 V, CLK = 100 kHz, sensor 500 fF per side with 1 pF to
+ground on each sense node, 2 pF on each output, unless noted. The corners are tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 85 C) and slow_cap and fast_cap, which add the MIM
+capacitor corners (+10 % and -10 %). The view column says what was simulated: "schematic,
+extracted core" means the schematic with the charge amplifier's core (OTA, CMFB and capacitor
+array) taken from its extracted layout.
+
+<!-- characteristics: generated by scripts/datasheet_table.py -->
+Figures from the whole `signoff run signoff/flacap.toml` that `.ci/run` made on a clean clone of commit c95246d; min and max are over the corners in brackets.
+
+| Parameter | Min | Typ (tt) | Max | Unit | View | Bench |
+|---|---|---|---|---|---|---|
+| Sensitivity, capacitors at nominal | 6.003 | 6.009 | 6.009 | mV/fF | schematic, extracted core | channel (tt, slow, fast) |
+| Sensitivity at the capacitor corners (+/-10 %) | 5.599 |  | 6.493 | mV/fF | schematic, extracted core | channel (slow_cap, fast_cap) |
+| Worst held-sample error, +/-60 fF | 0.6023 | 0.7372 | 0.7372 | % FS | schematic, extracted core | channel (tt, slow, fast) |
+| Settling to 0.36 mV after PEX | 0.6196 | 0.819 | 1.581 | us | schematic, extracted core | channel (tt, slow, fast, slow_cap, fast_cap) |
+| Memory after a full-scale reversal | 0.0231 | 0.0498 | 0.4013 | mV | schematic, extracted core | channel (tt, slow, fast, slow_cap, fast_cap) |
+| Input-referred offset, mean -/+ 3 sigma of 30 samples | -0.75 |  | 1.695 | fF | schematic, extracted core | offset (tt, 3sigma of 30 samples) |
+| Output noise per sample (estimate from .noise) |  | 0.9003 |  | mV rms | schematic, extracted core | noise (tt) |
+| Supply current, sampling at 100 kS/s |  | 254.5 |  | uA | schematic, extracted core | channel (tt) |
+| Supply current in power-down | 1.365 |  | 1.365 | uA | schematic, extracted core | wakeup (fast) |
+| Wake-up to a sample within 0.36 mV | 14.9 | 14.9 | 24.9 | us | schematic, extracted core | wakeup (tt, slow, fast, slow_cap, fast_cap) |
+| Bias start-up | 0 | 0.6277 | 1.042 | us | schematic | bias (tt, slow, fast, slow_cap, fast_cap) |
+| Self-test step | 239.5 | 240 | 240 | mV | schematic, extracted core | selftest (tt, slow, fast, slow_cap, fast_cap) |
+| OTA DC gain | 77.68 |  | 77.68 | dB | schematic | loops (slow, slow_cap) |
+| Phase margin, differential loops | 64.49 | 67.1 | 96.58 | deg | schematic, extracted core | loops (tt, slow, fast, slow_cap, fast_cap) |
+| Phase margin, common-mode loops | 86.59 | 95.19 | 124.8 | deg | schematic, extracted core | loops (tt, slow, fast, slow_cap, fast_cap) |
+| Reset-sample window RS | 0.6549 | 0.7228 | 0.8024 | us | schematic | clock (tt, slow, fast, slow_cap, fast_cap) |
+| Model sensitivity against the transistors | -0.1676 | -0.1676 | -0.1175 | % | model and schematic, extracted core | model (tt, slow, fast) |
+| Nonlinearity over +/-60 fF | 0.004704 | 0.006938 | 0.01169 | % FS | model | model (tt, slow, fast, slow_cap, fast_cap) |
+<!-- end of characteristics -->
+
+The spread of the main figures over the corners, each placed between its limits (a loop row
+has one point a loop). The one point beyond a limit is the memory at slow_cap.
+
+![corners](datasheet_corners.png)
+
+The model's output noise over a record of 65536 samples at tt (`make model-noise`, with the
+parameters of a model bench run at tt, `signoff sim signoff/flacap.toml model --corner tt`). Each
+noise term is white per sample in the model, so the spectrum is flat at 4.0 uV/rtHz, and its
+0.900 mV rms per sample equals the noise bench's estimate:
+
+![noise spectrum](datasheet_noise.png)
+
+## Layout
+
+The charge amplifier's core (OTA, CMFB and the common-centroid cap_cmim array) is drawn in
+Magic from the kit's device generators. It is DRC and LVS clean.
+
+![ca_core layout](ca_core_layout.png)
+
+The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell (`make flow`)
+in a core of 1956 um2, with no routing violation and a worst slack of 1.73 ns for setup and
+0.14 ns for hold over the standard cells' slow and fast corners with a 5 % derate (flow bench
+in the whole run).
+
+![sequencer layout](sequencer_layout.png)
+
+## Limits of use
+
+- The gain is set by VREF and the capacitor ratios. VREF must be 0.9 V within the accuracy you
+  need, and the MIM capacitor tolerance moves the sensitivity from 5.60 mV/fF
+  (+10 %) to 6.49 mV/fF (-10 %), because Cf is on chip and the sensor is not.
+- The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+- The sample-to-sample memory after a full-scale reversal is 0.40 mV at the slow corner with
+  the MIM capacitors at +10 %, above the 0.36 mV that the channel is designed for.
+- The sensitivity moves by less than 0.1 % when the parasitic capacitance on each sense node
+  grows from 1 to 2 pF (channel bench, tt, slow and fast in the whole run). Larger parasitics
+  were not simulated.
+- The clock must be 100 kHz at 50 % duty. The reset window RS is timed by on-chip RC ramps.
+- The self-test cannot see a comparator whose HI output is stuck low, because no step of a good
+  part reads above 288 mV. LO stuck high or low and HI stuck high do fail the run.
+- If ST is high when RST_N rises, a self-test run starts at once. Hold ST low through a reset
+  unless you want that run.
