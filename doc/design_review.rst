@@ -138,7 +138,8 @@ as ``make test`` starts it, and a single-bench run is
      - minor
      - Transients from the unpowered part, fewer saved nodes.
      - the CI run time, printed at its end.
-     - Open (signoff/pending).
+     - Open (signoff/pending). 2344 s on a clean clone of c95246d, with the model, sequencer
+       and flow benches added; the spec group is bound by CPU (doc/failures.md, entry 52).
    * - C7
      - Transients stopped with "timestep too small" at clkgen's ramp detectors: at the slow
        corner a stage on a slow ramp has both sides off, and a floating node crosses VDD.

@@ -53,7 +53,8 @@ sense node to ground. Load each output with no more than 2 pF.
 
 Apply the supplies and references, hold PD high until they are stable, then release PD and run
 CLK. Every CLK period gives you one sample. The phases that the clock generator makes from CLK
-are shown below for one period, with the delays that the clock bench measured at tt.
+are shown below for one period, with the delays that the clock bench measured at tt in the
+whole run named under the electrical characteristics (schematic).
 
 ```
 CLK   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________/‾‾‾‾‾‾‾‾‾
@@ -213,6 +214,19 @@ noise term is white per sample in the model, so the spectrum is flat at 4.0 uV/r
 0.900 mV rms per sample equals the noise bench's estimate:
 
 ![noise spectrum](datasheet_noise.png)
+
+## Behavioural model
+
+For system simulation you can use `model/flacap.sv`, a real-number SystemVerilog model of the
+channel (module flacap_model, and flacap_model_top with the sequencer), which runs in Icarus
+with `-g2012`. It takes dC in fF as a real input and gives the held differential output in
+volts, with the window comparator's LO and HI. Its parameters (Cf, the sense node's
+capacitance, each OTA's gain against output swing, the S&H's Cs/Cfb, the settling time
+constant, the offset, the bias start-up and five noise terms) come from the model bench, which
+writes them for a corner as `model_params.svh`, for example with `signoff sim
+signoff/flacap.toml model --corner tt`. At tt, slow and fast the model's sensitivity is within
+0.17 % of the transistors' (table above). The model has no mismatch, and its noise is white per
+sample.
 
 ## Layout
 
