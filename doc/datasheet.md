@@ -228,6 +228,11 @@ signoff/flacap.toml model --corner tt`. At tt, slow and fast the model's sensiti
 0.17 % of the transistors' (table above). The model has no mismatch, and its noise is white per
 sample.
 
+The model's long records use the parameters of a model bench run at tt. Its full sweep of 121
+points over +/-60 fF (`make model-linearity`) reads 5.999 mV/fF with a nonlinearity of
+0.0069 % of full scale, and its noise record of 65536 samples (`make model-noise`) reads
+0.900 mV rms per sample, the sum of its five terms.
+
 ## Layout
 
 The charge amplifier's core (OTA, CMFB and the common-centroid cap_cmim array) is drawn in
