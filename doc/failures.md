@@ -257,11 +257,16 @@ block bench kept outside the repository while the block was designed, named as s
     the gain about 10 % low. Cause: the OTA's output resistance is near 10 Mohm, so the
     resistors loaded it. Fix: bench sources that load no output set the operating point.
 
-52. The whole CI run on a clean clone took 2344 s on 8 cores (commit c95246d), above the
-    30-minute aim. Cause: the spec group is bound by CPU. Its runs add up to about 13,700
-    CPU-seconds, mostly transients of the whole channel (30 offset samples of 140 s, the
-    self-test at five corners of 600 s, the channel bench at five corners of 570 s, wake-up
-    330 s and the model bench 300 s a corner), which is 1715 s on 8 cores before the faults
-    group's 560 s. The transients run at about 6 s for each simulated microsecond, because the
-    slow corner's clock edges need the 10 ns maximum step (entry 43), and the self-test and
-    wake-up sequences need their 90 us. Not fixed: the item stays in signoff/pending.
+52. The whole CI run on a clean clone took 2344 s on 8 cores (commit c95246d), and 2328 s on
+    the next commit, above the 30-minute aim. Cause: the spec group is bound by CPU. Its runs add
+    up to about 13,700 CPU-seconds, mostly transients of the whole channel (30 offset samples of
+    140 s, the self-test at five corners of 600 s, the channel bench at five corners of 570 s,
+    wake-up 330 s and the model bench 300 s a corner), which is 1715 s on 8 cores before the
+    faults group's 500 to 560 s. The transients run at about 6 s for each simulated
+    microsecond, because the slow corner's clock edges need the 10 ns maximum step (entry 43),
+    and the self-test and wake-up sequences need their 90 us. Tried: transients from the
+    unpowered part and fewer saved nodes (review case C6), which the 10 ns step then took back;
+    the KLU solver on the offset bench, 265 s a sample against 140 s with the default solver on
+    the same loaded machine, so it was not kept. Aiming the Ccc fault at the model bench's row
+    (three corners of 300 s in parallel) would save about 250 s of the faults group, which
+    still leaves the run above 1800 s. Not fixed: the item stays in signoff/pending.
