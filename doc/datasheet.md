@@ -119,8 +119,8 @@ scale. Choose a sensor close to 500 fF per side.
 ## Power-down and wake-up
 
 Driving PD high stops the bias generator, opens the comparator's ladder and freezes the phases
-in the P1 state with EX at VSS. The supply current falls to 1.4 uA at the fast corner and 85 C, the worst case. The clock can keep
-running in power-down. After PD falls, the bias starts within about 1 us, and the clock
+in the P1 state with EX at VSS. The supply current falls to 1.4 uA at the fast corner and
+85 C, the worst case. The clock can keep running in power-down. After PD falls, the bias starts within about 1 us, and the clock
 generator holds WAKE high for two CLK periods, during which the common-mode loops of the charge
 amplifier and the S&H are refreshed fully. The first sample within 0.36 mV of its final value
 comes 15 us (tt) to 25 us (slow) after PD falls. Discard the samples before that.
@@ -146,9 +146,9 @@ test capacitors, and the window comparator checks each held sample against thres
 40 fF step must read between 192 mV and 288 mV (240 mV nominal). A rerun without reset clears
 PASS and DONE at its start.
 
-The window is absolute, so the sensor's own rest offset adds to every reading. A rest offset shifts the zero reading and moves the
-+40 fF reading up and the swapped -40 fF reading down by the same amount, so the window closes
-from one side. The self-test bench at tt (`make selftest-rest`, which runs `signoff sim
+The window is absolute, so the sensor's own rest offset adds to every reading. A rest offset
+shifts the zero reading and moves the +40 fF reading up and the swapped -40 fF reading down by
+the same amount, so the window closes from one side. The self-test bench at tt (`make selftest-rest`, which runs `signoff sim
 signoff/flacap.toml selftest --corner tt --at rest=...`; schematic with the extracted core) gave
 these results:
 
