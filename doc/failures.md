@@ -257,8 +257,8 @@ block bench kept outside the repository while the block was designed, named as s
     the gain about 10 % low. Cause: the OTA's output resistance is near 10 Mohm, so the
     resistors loaded it. Fix: bench sources that load no output set the operating point.
 
-52. The whole CI run on a clean clone took 2344 s on 8 cores (commit c95246d), and 2328 s on
-    the next commit, above the 30-minute aim. Cause: the spec group is bound by CPU. Its runs add
+52. The whole CI run on a clean clone took 2344 s on 8 cores (commit c95246d), 2328 s (4b340a7) and 2299 s
+    (04ac4a7), above the 30-minute aim. Cause: the spec group is bound by CPU. Its runs add
     up to about 13,700 CPU-seconds, mostly transients of the whole channel (30 offset samples of
     140 s, the self-test at five corners of 600 s, the channel bench at five corners of 570 s,
     wake-up 330 s and the model bench 300 s a corner), which is 1715 s on 8 cores before the
