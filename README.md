@@ -47,10 +47,12 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 | sequencer | rtl/sequencer.sv, spice/seq.spice | zero, +40 fF, -40 fF; PASS and DONE; in ngspice through d_cosim |
 | model | model/flacap.sv | real-number model of the channel and its window comparator (flacap_model), and with the sequencer (flacap_model_top) |
 
-The model's parameters come from block runs at each corner (`benches/model/`, driven by
-`scripts/model_bench.py`): the extracted core's Cf and sense-node capacitance, the OTA's gain
-against output swing in the charge amplifier's and the S&H's loops, the S&H's Cs/Cfb, the
-settling time constant, the bias start-up and the noise terms of the noise bench. The
+The model's parameters come from runs that the model bench makes at each corner
+(`benches/model/`, driven by `scripts/model_bench.py`): block runs give the extracted core's Cf
+and sense-node capacitance, the OTA's gain against output swing in the charge amplifier's and
+the S&H's loops, the S&H's Cs/Cfb, the bias start-up and the noise terms of the noise deck, and
+the bench's short run of the whole channel, which the model's sensitivity is held to, gives the
+settling time constant, the PEX delay, the WAKE periods and the offset. The
 sequencer's self-checking testbench (`tb/sequencer_tb.sv`) runs around the model, its reset
 test (`tb/sequencer_reset_tb.sv`) runs on the sequencer alone, and `flow/run.sh` takes the
 sequencer through the stock OpenROAD flow on sg13g2_stdcell.

@@ -98,12 +98,15 @@ started and WAKE has run for its two periods. Each noise term of the noise bench
 an independent Gaussian draw per sample from its own fixed seed, so the model's spectrum is
 white, and noise below 10 kHz (the noise bench's lower limit) is not in it.
 
-The model bench (`scripts/model_bench.py`) fills every parameter from its own block runs at
-the corner (`benches/model/`): the capacitances from 1 kHz AC currents into sources that hold
-every plate at its P2 level, the gains from DC runs of each OTA in its own feedback network,
-the time constant and the PEX delay from a step of the charge transfer, the bias start-up from
-a PD release, and the noise terms from the noise deck. It then holds the model's sensitivity
-to a short transistor run of the whole channel (dC of -60, 0 and +60 fF) at the same corner.
+The model bench (`scripts/model_bench.py`) fills every parameter from its own runs at the
+corner (`benches/model/`). Block runs give the capacitances (1 kHz AC currents into sources
+that hold every plate at its P2 level), the gains (DC runs of each OTA in its own feedback
+network), the bias start-up (a PD release) and the noise terms (the noise deck). The bench's
+short transistor run of the whole channel (dC of -60, 0 and +60 fF) gives the rest: the
+settling time constant from the output's step after PEX, the PEX delay, the WAKE periods and
+the offset (the held sample at dC = 0). The model's sensitivity is held to the slope of that
+same run. The offset adds the same amount to every sample and the settling residue at the end
+of P2 is below 1e-7 of the step, so neither of these parameters moves the compared slope.
 
 ## Sequencer layout
 
