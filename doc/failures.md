@@ -270,3 +270,17 @@ block bench kept outside the repository while the block was designed, named as s
     the same loaded machine, so it was not kept. Aiming the Ccc fault at the model bench's row
     (three corners of 300 s in parallel) would save about 250 s of the faults group, which
     still leaves the run above 1800 s. Not fixed: the item stays in signoff/pending.
+
+## The core redrawn (layout/ca_core.tcl)
+53. The drawn array left the channel at +1.85 mV with dC = 0 (offset bench once without
+    mismatch, tt, extracted core), from a Ccc wiring of 12.11 fF on SP against 12.42 fF on SN.
+    Cause: each bottom-plate track ended at its row's last unit of that net, and the column
+    pattern mapped P onto P, so the two sides saw different metal. Fix: the N half is the P half
+    turned by half a turn, and the tracks run the whole row. Result: +0.009 fF and -0.05 mV.
+54. With full-row tracks in every row the extracted wiring read 2691 fF, 166 fF of it between
+    TP and FBP. Cause: the TP track lay beside the FBP track in all twelve rows. Fix: the track
+    order FBP VSS TP EXB TN VSS FBN, with a pair's tracks drawn only in rows where either of its
+    nets has a unit. Result: 1995 fF, TP to FBP 2.1 fF.
+55. The half-turn deal by distance alone put the two sides' Cf centroids 11.7 um apart. Cause:
+    with this column pattern the P columns next to the centre all lie on one side. Fix: a greedy
+    deal that weighs distance from the centre against centroid shift. Result: 0.5 um.
