@@ -3,9 +3,16 @@
 
 module flacap_model #(
     parameter real    VREF_V               = 0.9,     // excitation reference, V
-    parameter real    CF_FF                = 150.0,   // feedback capacitance per side, fF
-    parameter real    CT_FF                = 20.0,    // self-test capacitor per side, fF
-    parameter real    CSENSE_FF            = 2050.0,  // sense node's total capacitance besides Cf, fF
+    parameter real    C0_FF                = 500.0,   // sensor's rest capacitance per half, fF
+    parameter real    CP_FF                = 1000.0,  // sensor's parasitic to VSS per sense node, fF
+    parameter real    CF_FF                = 150.0,   // feedback capacitance, mean of the two sides, fF
+    parameter real    CF_DIFF_FF           = 0.0,     // P side less N side
+    parameter real    CCC_FF               = 500.0,   // common-mode compensation capacitor, mean, fF
+    parameter real    CCC_DIFF_FF          = 0.0,
+    parameter real    CT_FF                = 20.0,    // self-test capacitor, mean, fF
+    parameter real    CT_DIFF_FF           = 0.0,
+    parameter real    CREST_FF             = 30.0,    // rest of the sense node (OTA gate, switches, wiring), fF
+    parameter real    CREST_DIFF_FF        = 0.0,
     parameter real    CA_GAIN              = 1.0e4,   // charge-amplifier OTA gain at zero swing
     parameter real    CA_GAIN_K1           = 0.0,     // its fall with swing v: A0 / (1 + K1 v + ... + K4 v^4)
     parameter real    CA_GAIN_K2           = 0.0,
@@ -21,7 +28,6 @@ module flacap_model #(
     parameter real    SH_GAIN_K4           = 0.0,
     parameter real    TAU_NS               = 200.0,   // settling time constant of the held output
     parameter real    PEX_DELAY_NS         = 800.0,   // CLK fall to the start of the charge transfer
-    parameter real    OFFSET_MV            = 0.0,     // held output at dC = 0
     parameter real    BIAS_STARTUP_US      = 10.0,    // bias start-up from the release of PD
     parameter integer WAKE_PERIODS         = 2,       // CLK rises from the release of PD to WAKE's fall
     parameter real    NOISE_CA_MV          = 0.78,    // rms per sample, differential output
@@ -44,7 +50,6 @@ module flacap_model #(
 );
   localparam real LO_THRESHOLD_V = VREF_V * 16.0 / 75.0;
   localparam real HI_THRESHOLD_V = VREF_V * 24.0 / 75.0;
-  localparam real CA_BETA = CF_FF / (CF_FF + CSENSE_FF);
   localparam real SH_BETA = SH_CFB_FF / (SH_CS_FF + SH_CFB_FF + SH_CIN_FF);
 
   logic   inj_q, swap_q, sten_q;
@@ -67,11 +72,26 @@ module flacap_model #(
     return SH_GAIN / (1.0 + v * (SH_GAIN_K1 + v * (SH_GAIN_K2 + v * (SH_GAIN_K3 + v * SH_GAIN_K4))));
   endfunction
 
-  // Solve v = ideal / (1 + 1/(A(v) beta)) by iteration: the loop error is below 1 %, so a few
-  // passes settle it far below a microvolt.
-  function automatic real charge_amplifier(input real ideal);
-    real v = ideal;
-    repeat (6) v = ideal / (1.0 + 1.0 / (ca_gain(v) * CA_BETA));
+  // Sum the charge that EX, EXB and the test line put on each sense node at PEX (fC). The loop
+  // holds only the difference of the two nodes, so the common-mode part (C0 - Ccc) VREF lifts
+  // both by its share of their capacitance, and the sensor sees that much less excitation;
+  // unequal sides turn part of it into offset. The output solves v = drive / (beta + 1/A(v)) by
+  // iteration: the loop error is below 1 %, so a few passes settle it far below a microvolt.
+  function automatic real charge_amplifier(input real dc_ff, input integer test);
+    real cf_p    = CF_FF + CF_DIFF_FF / 2.0;
+    real cf_n    = CF_FF - CF_DIFF_FF / 2.0;
+    real ccc_p   = CCC_FF + CCC_DIFF_FF / 2.0;
+    real ccc_n   = CCC_FF - CCC_DIFF_FF / 2.0;
+    real ct_p    = CT_FF + CT_DIFF_FF / 2.0;
+    real ct_n    = CT_FF - CT_DIFF_FF / 2.0;
+    real total_p = C0_FF + dc_ff / 2.0 + CP_FF + cf_p + ccc_p + ct_p + CREST_FF + CREST_DIFF_FF / 2.0;
+    real total_n = C0_FF - dc_ff / 2.0 + CP_FF + cf_n + ccc_n + ct_n + CREST_FF - CREST_DIFF_FF / 2.0;
+    real charge_p = VREF_V * (C0_FF + dc_ff / 2.0 - ccc_p + test * ct_p);
+    real charge_n = VREF_V * (C0_FF - dc_ff / 2.0 - ccc_n - test * ct_n);
+    real drive   = charge_p / total_p - charge_n / total_n;
+    real beta    = (cf_p / total_p + cf_n / total_n) / 2.0;
+    real v       = drive / beta;
+    repeat (6) v = drive / (beta + 1.0 / ca_gain(v));
     return v;
   endfunction
 
@@ -129,16 +149,16 @@ module flacap_model #(
 
   // hold the new sample at the end of P2
   always @(posedge clk) begin : hold
-    real step_ff, ideal, settled, settle_ns;
+    integer test;
+    real settled, settle_ns;
     if (!pd) begin
       if (wake_count < WAKE_PERIODS) wake_count = wake_count + 1;
       ready = (wake_count >= WAKE_PERIODS) && (p2_start - pd_release >= BIAS_STARTUP_US * 1000.0);
-      step_ff   = dc_ff + (inj_q ? (swap_q ? -2.0 * CT_FF : 2.0 * CT_FF) : 0.0);
-      ideal     = VREF_V * step_ff / CF_FF;
-      settled   = sample_and_hold(charge_amplifier(ideal));
+      test      = inj_q ? (swap_q ? -1 : 1) : 0;
+      settled   = sample_and_hold(charge_amplifier(dc_ff, test));
       settle_ns = $realtime - p2_start - PEX_DELAY_NS;
       if (settle_ns < 0.0) settle_ns = 0.0;
-      if (ready) vout = settled * (1.0 - $exp(-settle_ns / TAU_NS)) + OFFSET_MV * 1.0e-3 + noise_v();
+      if (ready) vout = settled * (1.0 - $exp(-settle_ns / TAU_NS)) + noise_v();
       else vout = 0.0;
     end
   end
@@ -156,7 +176,45 @@ module flacap_model #(
 endmodule
 
 // The channel with its sequencer, as on the chip
-module flacap_model_top (
+// It takes the channel's whole parameter set, so that a parameter file of one corner
+// (model_params.svh) sets the part as it sets the channel alone.
+module flacap_model_top #(
+    parameter real    VREF_V               = 0.9,     // excitation reference, V
+    parameter real    C0_FF                = 500.0,   // sensor's rest capacitance per half, fF
+    parameter real    CP_FF                = 1000.0,  // sensor's parasitic to VSS per sense node, fF
+    parameter real    CF_FF                = 150.0,   // feedback capacitance, mean of the two sides, fF
+    parameter real    CF_DIFF_FF           = 0.0,     // P side less N side
+    parameter real    CCC_FF               = 500.0,   // common-mode compensation capacitor, mean, fF
+    parameter real    CCC_DIFF_FF          = 0.0,
+    parameter real    CT_FF                = 20.0,    // self-test capacitor, mean, fF
+    parameter real    CT_DIFF_FF           = 0.0,
+    parameter real    CREST_FF             = 30.0,    // rest of the sense node (OTA gate, switches, wiring), fF
+    parameter real    CREST_DIFF_FF        = 0.0,
+    parameter real    CA_GAIN              = 1.0e4,   // charge-amplifier OTA gain at zero swing
+    parameter real    CA_GAIN_K1           = 0.0,     // its fall with swing v: A0 / (1 + K1 v + ... + K4 v^4)
+    parameter real    CA_GAIN_K2           = 0.0,
+    parameter real    CA_GAIN_K3           = 0.0,
+    parameter real    CA_GAIN_K4           = 0.0,
+    parameter real    SH_CS_FF             = 1000.0,  // S&H input capacitance per side, fF
+    parameter real    SH_CFB_FF            = 1000.0,  // S&H feedback capacitance per side, fF
+    parameter real    SH_CIN_FF            = 70.0,    // rest of the S&H virtual ground, fF
+    parameter real    SH_GAIN              = 1.0e4,   // S&H OTA gain at zero swing
+    parameter real    SH_GAIN_K1           = 0.0,
+    parameter real    SH_GAIN_K2           = 0.0,
+    parameter real    SH_GAIN_K3           = 0.0,
+    parameter real    SH_GAIN_K4           = 0.0,
+    parameter real    TAU_NS               = 200.0,   // settling time constant of the held output
+    parameter real    PEX_DELAY_NS         = 800.0,   // CLK fall to the start of the charge transfer
+    parameter real    BIAS_STARTUP_US      = 10.0,    // bias start-up from the release of PD
+    parameter integer WAKE_PERIODS         = 2,       // CLK rises from the release of PD to WAKE's fall
+    parameter real    NOISE_CA_MV          = 0.78,    // rms per sample, differential output
+    parameter real    NOISE_SH_AUTOZERO_MV = 0.2,
+    parameter real    NOISE_SH_SWITCH_MV   = 0.2,
+    parameter real    NOISE_SH_P2_MV       = 0.1,
+    parameter real    NOISE_SH_HOLD_MV     = 0.1,
+    parameter integer NOISE_ON             = 1,
+    parameter integer NOISE_SEED           = 1
+) (
     input  logic clk,
     input  logic pd,
     input  logic st,
@@ -168,7 +226,43 @@ module flacap_model_top (
 );
   logic inj, swap, sten, lo, hi;
 
-  flacap_model channel (
+  flacap_model #(
+      .VREF_V(VREF_V),
+      .C0_FF(C0_FF),
+      .CP_FF(CP_FF),
+      .CF_FF(CF_FF),
+      .CF_DIFF_FF(CF_DIFF_FF),
+      .CCC_FF(CCC_FF),
+      .CCC_DIFF_FF(CCC_DIFF_FF),
+      .CT_FF(CT_FF),
+      .CT_DIFF_FF(CT_DIFF_FF),
+      .CREST_FF(CREST_FF),
+      .CREST_DIFF_FF(CREST_DIFF_FF),
+      .CA_GAIN(CA_GAIN),
+      .CA_GAIN_K1(CA_GAIN_K1),
+      .CA_GAIN_K2(CA_GAIN_K2),
+      .CA_GAIN_K3(CA_GAIN_K3),
+      .CA_GAIN_K4(CA_GAIN_K4),
+      .SH_CS_FF(SH_CS_FF),
+      .SH_CFB_FF(SH_CFB_FF),
+      .SH_CIN_FF(SH_CIN_FF),
+      .SH_GAIN(SH_GAIN),
+      .SH_GAIN_K1(SH_GAIN_K1),
+      .SH_GAIN_K2(SH_GAIN_K2),
+      .SH_GAIN_K3(SH_GAIN_K3),
+      .SH_GAIN_K4(SH_GAIN_K4),
+      .TAU_NS(TAU_NS),
+      .PEX_DELAY_NS(PEX_DELAY_NS),
+      .BIAS_STARTUP_US(BIAS_STARTUP_US),
+      .WAKE_PERIODS(WAKE_PERIODS),
+      .NOISE_CA_MV(NOISE_CA_MV),
+      .NOISE_SH_AUTOZERO_MV(NOISE_SH_AUTOZERO_MV),
+      .NOISE_SH_SWITCH_MV(NOISE_SH_SWITCH_MV),
+      .NOISE_SH_P2_MV(NOISE_SH_P2_MV),
+      .NOISE_SH_HOLD_MV(NOISE_SH_HOLD_MV),
+      .NOISE_ON(NOISE_ON),
+      .NOISE_SEED(NOISE_SEED)
+  ) channel (
       .clk, .pd, .dc_ff, .inj, .swap, .sten, .vout, .lo, .hi
   );
 

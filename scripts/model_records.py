@@ -6,7 +6,9 @@ Both run the model in Icarus with the parameters that one run of the model bench
 
     python3 scripts/model_records.py linearity PARAMS OUT_TXT OUT_PNG [POINTS]
     python3 scripts/model_records.py noise PARAMS OUT_TXT OUT_PNG [SAMPLES]
+    python3 scripts/model_records.py rest PARAMS OUT_TXT [C0_FF,C0_FF,...]
 """
+import re
 import math
 import pathlib
 import shutil
@@ -139,15 +141,52 @@ def noise(params, out_txt, out_png, samples=65536):
     print(f"model records: {rms_mv:.4f} mV rms; wrote {out_txt} and {out_png}", flush=True)
 
 
+def with_rest_capacitance(text, c0_ff):
+    """The parameter file's text with the sensor's rest capacitance set to c0_ff."""
+    line = re.compile(r"^\.C0_FF\([^)]*\)(,?)$", re.M)
+    if len(line.findall(text)) != 1:
+        raise model_bench.BenchError("the parameter file has no single C0_FF line")
+    return line.sub(lambda match: f".C0_FF({c0_ff:.9e}){match[1]}", text)
+
+
+def rest(params, out_txt, values=(450.0, 550.0), points=13):
+    """The model's sensitivity at each rest capacitance C0, against the parameter file's own."""
+    workdir, source = prepare(params, out_txt)
+    text = (workdir / "model_params.svh").read_text()
+    nominal = float(re.search(r"^\.C0_FF\(([^)]*)\)", text, re.M)[1])
+    rows = [f"Model sensitivity against the sensor's rest capacitance, {points} points over +/-60 fF, noise off",
+            f"Parameters: {source.lstrip('/ ')}", "",
+            "   C0 (fF)   sensitivity (mV/fF)   against C0 = %g fF (%%)   held at dC = 0 (mV)" % nominal]
+    slopes = {}
+    for c0_ff in [nominal] + [v for v in values if v != nominal]:
+        (workdir / "model_params.svh").write_text(with_rest_capacitance(text, c0_ff))
+        print(f"model records: C0 = {c0_ff:g} fF, {points}-point sweep", flush=True)
+        sweep = model_bench.pairs(model_bench.run_model(workdir, [f"+points={points}", "+span_ff=60"], False),
+                                  "point_dc_ff", "point_held_v")
+        if len(sweep) != points:
+            raise model_bench.BenchError(f"{len(sweep)} points, {points} expected")
+        slopes[c0_ff], _ = model_bench.best_line([p[0] for p in sweep], [p[1] for p in sweep])
+        change = (slopes[c0_ff] / slopes[nominal] - 1) * 100
+        rows.append(f"{c0_ff:10.1f} {slopes[c0_ff] * 1000:21.4f} {change:26.3f} {dict(sweep)[0.0] * 1000:22.4f}")
+        print(f"model records: C0 = {c0_ff:g} fF: {slopes[c0_ff] * 1000:.4f} mV/fF ({change:+.3f} %)", flush=True)
+    (workdir / "model_params.svh").write_text(text)
+    pathlib.Path(out_txt).write_text("\n".join(rows) + "\n")
+    print(f"model records: wrote {out_txt}", flush=True)
+
+
 def main(argv):
-    if len(argv) not in (5, 6) or argv[1] not in ("linearity", "noise"):
-        print(__doc__, file=sys.stderr)
-        return 2
     try:
+        if len(argv) in (4, 5) and argv[1] == "rest":
+            values = [float(v) for v in argv[4].split(",")] if len(argv) == 5 else [450.0, 550.0]
+            rest(argv[2], argv[3], values)
+            return 0
+        if len(argv) not in (5, 6) or argv[1] not in ("linearity", "noise"):
+            print(__doc__, file=sys.stderr)
+            return 2
         count = int(argv[5]) if len(argv) == 6 else None
         job = linearity if argv[1] == "linearity" else noise
         job(argv[2], argv[3], argv[4], *([count] if count else []))
-    except (model_bench.BenchError, OSError, ValueError) as problem:
+    except (model_bench.BenchError, OSError, ValueError, TypeError) as problem:
         print(f"model records: FAILED: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -37,6 +37,10 @@ def read_unknown_outputs(log):
                       "unknown outputs")
 
 
+def read_missed_runs(log):
+    return read_count(log, r"^sequencer_reset_tb: (\d+) runs missed of (\d+)$", "missed runs")
+
+
 def run(command, log_path):
     print("running", " ".join(str(part) for part in command), flush=True)
     try:
@@ -67,17 +71,32 @@ def simulate(folder, testbench):
     return log
 
 
+def report_cpu():
+    """Print this run's CPU time with its children's, in clock ticks, for the CI summary."""
+    times = os.times()
+    ticks = os.sysconf("SC_CLK_TCK")
+    print("cpu ticks (user system):")
+    print(f"{round((times.user + times.children_user) * ticks)} {round((times.system + times.children_system) * ticks)}")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sequencer_bench"))
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        failures = read_failures(simulate(folder, "sequencer_tb"))
-        unknown_outputs = read_unknown_outputs(simulate(folder, "sequencer_reset_tb"))
+        checks_failed = read_failures(simulate(folder, "sequencer_tb"))
+        reset_log = simulate(folder, "sequencer_reset_tb")
+        runs_missed = read_missed_runs(reset_log)
+        unknown_outputs = read_unknown_outputs(reset_log)
     except BenchError as error:
         print(f"sequencer bench stopped: {error}", file=sys.stderr)
         return 1
-    print(f"failures = {failures}")
+
+    # count a run that the reset test expected and missed as a failure of the bench
+    print(f"model_bench_failures = {checks_failed}")
+    print(f"reset_runs_missed = {runs_missed}")
+    print(f"failures = {checks_failed + runs_missed}")
     print(f"unknown_outputs = {unknown_outputs}")
+    report_cpu()
     return 0
 
 

@@ -1,5 +1,7 @@
 """Tests of flow/figures.py on a work folder of known reports (tests/cases/flow_work, from a flow run)."""
+import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -128,3 +130,48 @@ def test_script_prints_figures_and_fails_without_reports(work, tmp_path):
     assert "route_violations = 0" in done.stdout and "hold_slack_ns = 0.1418" in done.stdout
     done = subprocess.run([sys.executable, str(script), str(tmp_path / "none")], capture_output=True, text=True)
     assert done.returncode != 0 and " = " not in done.stdout
+
+
+# ---- the routing check itself (flow/routes.tcl) on two nets cut from a routed sequencer
+
+ROUTE_CASE = (CASES / "flow_route_case.def").read_text()
+NET5_LAST_VIA = "      NEW Metal1 ( 45600 43680 ) Via1_XY\n"
+
+
+def route_check(tmp_path, def_text):
+    """The routing check's log for a DEF of the case's cells, read with the platform's LEFs."""
+    flow_home = os.environ.get("FLOW_HOME")
+    assert flow_home and shutil.which("openroad"), "OpenROAD and FLOW_HOME are needed"
+    lef = pathlib.Path(flow_home) / "platforms" / "ihp-sg13g2" / "lef"
+    (tmp_path / "case.def").write_text(def_text)
+    (tmp_path / "load.tcl").write_text(
+        f"read_lef {lef / 'sg13g2_tech.lef'}\nread_lef {lef / 'sg13g2_stdcell.lef'}\n"
+        f"read_def {tmp_path / 'case.def'}\nwrite_db {tmp_path / 'case.odb'}\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(tmp_path / "load.tcl")],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(ROOT / "flow" / "routes.tcl")],
+                          capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, FLOW_ODB=str(tmp_path / "case.odb")))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def test_routing_check_passes_the_routed_nets(tmp_path):
+    log = route_check(tmp_path, ROUTE_CASE)
+    assert figures.unrouted_nets(log) == 0
+
+
+def test_routing_check_counts_a_net_routed_to_some_of_its_pins(tmp_path):
+    assert NET5_LAST_VIA in ROUTE_CASE
+    log = route_check(tmp_path, ROUTE_CASE.replace(NET5_LAST_VIA, ""))
+    assert figures.unrouted_nets(log) == 1
+    assert re.search(r"^unrouted: net5 \(pins off its wire: _39_/A\)$", log, re.M), log
+
+
+def test_routing_check_counts_a_net_with_no_wire(tmp_path):
+    unrouted = re.sub(r"(- _00_ .*?USE SIGNAL)\n.*?;\n", r"\1 ;\n", ROUTE_CASE, flags=re.S)
+    assert "Via1_YY ;" not in unrouted.split("- net5")[0]
+    log = route_check(tmp_path, unrouted)
+    assert figures.unrouted_nets(log) == 1
+    assert "unrouted: _00_ " in log

@@ -1,12 +1,13 @@
-* model caps: feedback and sense capacitances of the charge amplifier and the S&H
+* model caps: capacitances of the charge amplifier per side and of the S&H
 
-* Every plate is held by a source at its P2 level, and the current that reaches the virtual
-* ground's source at 1 kHz gives each capacitance, wiring and OTA gate included. The outputs
-* are sources too, so the OTAs sit at their balanced point with no loop to close. The frequency
-* is low because the S&H's switches reach a few hundred kohm at the slow corner, and at 100 kHz
-* their phase shift took 2.4 % off Cs.
+* Every plate is held by a source at its P2 level, and the current that reaches a sense node's or
+* a virtual ground's source at 1 kHz gives each capacitance, wiring and OTA gate included. The
+* outputs are sources too, so the OTAs sit at their balanced point with no loop to close. The
+* frequency is low because the S&H's switches reach a few hundred kohm at the slow corner, and at
+* 100 kHz their phase shift took 2.4 % off Cs. The sensor and its parasitic are not placed: the
+* model adds its own.
 .include benches/model/levels.inc
-.param afb=0 asp=0 ain=0 aout=0 agp=0
+.param afb=0 aexb=0 atest=0 asp=0 ain=0 aout=0 agp=0
 
 vvdd vdd 0 {vdd}
 vvcm vcm 0 0.54
@@ -21,15 +22,10 @@ vp2e p2e 0 {vdd}
 vrs rs 0 0
 vwake wake 0 0
 
-* sensor at rest and the drivers' levels in P2
-vex ex 0 {vref}
-vexb exb 0 0
-vtp tp 0 0
-vtn tn 0 0
-csp ex sp 500f
-csn ex sn 500f
-cpp sp 0 1p
-cpn sn 0 1p
+* drivers' levels after PEX; the test lines move in opposite signs, as in an injection
+vexb exb 0 dc 0 ac {aexb}
+vtp tp 0 dc 0 ac {atest}
+vtn tn 0 dc 0 ac {-atest}
 
 * extracted core: Cf's plate moves with CAN, as the P2 switch puts it there
 vsp sp 0 dc 0.54 ac {asp}
@@ -54,49 +50,80 @@ bfixs fixs 0 v=v(vbn)
 lfixs fixs cmsh 1e12
 
 .control
-* drive one set of plates a run; each capacitance is positive in the sign that it is read
-define cap(current) imag(current)/(2*pi*1e3)
+* read a capacitance from the current into a held plate, positive for a plate that follows the drive
+define cap(current) imag(current)/(2*pi*1e3)*1e15
 
+* drive the feedback plates, then EXB, then the test lines, then the sense nodes themselves
 alterparam afb=1
 reset
 ac lin 1 1k 1k
-let cf_ff = cap(i(vsp))*1e15
-set cf_ff = $&cf_ff
+let cf_p_ff = cap(i(vsp))
+let cf_n_ff = -cap(i(vsn))
+set cf_p = $&cf_p_ff
+set cf_n = $&cf_n_ff
 
 alterparam afb=0
+alterparam aexb=1
+reset
+ac lin 1 1k 1k
+let ccc_p_ff = cap(i(vsp))
+let ccc_n_ff = cap(i(vsn))
+set ccc_p = $&ccc_p_ff
+set ccc_n = $&ccc_n_ff
+
+alterparam aexb=0
+alterparam atest=1
+reset
+ac lin 1 1k 1k
+let ct_p_ff = cap(i(vsp))
+let ct_n_ff = -cap(i(vsn))
+set ct_p = $&ct_p_ff
+set ct_n = $&ct_n_ff
+
+alterparam atest=0
 alterparam asp=1
 reset
 ac lin 1 1k 1k
-let csum_ff = -cap(i(vsp))*1e15
-set csum_ff = $&csum_ff
+let node_p_ff = -cap(i(vsp))
+let node_n_ff = cap(i(vsn))
+set node_p = $&node_p_ff
+set node_n = $&node_n_ff
 
+* drive the S&H's input plates, its outputs, then its virtual grounds
 alterparam asp=0
 alterparam ain=1
 reset
 ac lin 1 1k 1k
-let cs_ff = -cap(i(vgp))*1e15
-set cs_ff = $&cs_ff
+let cs_ff = -cap(i(vgp))
+set cs = $&cs_ff
 
 alterparam ain=0
 alterparam aout=1
 reset
 ac lin 1 1k 1k
-let cfb_ff = cap(i(vgp))*1e15
-set cfb_ff = $&cfb_ff
+let cfb_ff = cap(i(vgp))
+set cfb = $&cfb_ff
 
 alterparam aout=0
 alterparam agp=1
 reset
 ac lin 1 1k 1k
-let cgsum_ff = -cap(i(vgp))*1e15
+let ground_ff = -cap(i(vgp))
 
-* print the capacitances per side, in fF
-let cf_ff = $cf_ff
-let csense_ff = $csum_ff - $cf_ff
-let cs_ff = $cs_ff
-let cfb_ff = $cfb_ff
-let sh_cin_ff = cgsum_ff - $cs_ff - $cfb_ff
-print cf_ff csense_ff cs_ff cfb_ff sh_cin_ff
+* print the capacitances in fF
+let cf_p_ff = $cf_p
+let cf_n_ff = $cf_n
+let ccc_p_ff = $ccc_p
+let ccc_n_ff = $ccc_n
+let ct_p_ff = $ct_p
+let ct_n_ff = $ct_n
+let node_p_ff = $node_p
+let node_n_ff = $node_n
+let cs_ff = $cs
+let cfb_ff = $cfb
+let sh_cin_ff = ground_ff - $cs - $cfb
+print cf_p_ff cf_n_ff ccc_p_ff ccc_n_ff ct_p_ff ct_n_ff node_p_ff node_n_ff
+print cs_ff cfb_ff sh_cin_ff
 quit
 .endc
 .end

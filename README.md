@@ -48,11 +48,14 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 | model | model/flacap.sv | real-number model of the channel and its window comparator (flacap_model), and with the sequencer (flacap_model_top) |
 
 The model's parameters come from runs that the model bench makes at each corner
-(`benches/model/`, driven by `scripts/model_bench.py`): block runs give the extracted core's Cf
-and sense-node capacitance, the OTA's gain against output swing in the charge amplifier's and
-the S&H's loops, the S&H's Cs/Cfb, the bias start-up and the noise terms of the noise deck, and
-the bench's short run of the whole channel, which the model's sensitivity is held to, gives the
-settling time constant, the PEX delay, the WAKE periods and the offset. The
+(`benches/model/`, driven by `scripts/model_bench.py`): block runs give the extracted core's Cf,
+Ccc, Ct and the rest of each sense node per side, the OTA's gain against output swing in the
+charge amplifier's and the S&H's loops, the S&H's Cs, Cfb and Cin, the settling time constant,
+PEX delay and WAKE periods of one transfer timed by clkgen and drv, the bias start-up and the
+noise terms of the noise deck. The bench's short run of the whole channel (two samples after
+WAKE, at -60 and +60 fF) gives only the slope that the model's sensitivity is held to. The
+model carries the sensor's rest capacitance C0, so the offset from the capacitor imbalance and
+the gain change for a sensor away from 500 fF come out of the same equations. The
 sequencer's self-checking testbench (`tb/sequencer_tb.sv`) runs around the model, its reset
 test (`tb/sequencer_reset_tb.sv`) runs on the sequencer alone, and `flow/run.sh` takes the
 sequencer through the stock OpenROAD flow on sg13g2_stdcell.
