@@ -58,6 +58,10 @@ let i0 = ifin1*1e6
 let ip = -ipd*1e6
 echo "iref_ua = $&i0"
 echo "i_pd_bias_ua = $&ip"
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

@@ -113,6 +113,10 @@ if ( rc > 0 & fc > 0 & pmc > -1000 )
   let fm = fc/1e6
   echo "fc_cm_mhz = $&fm"
 end
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

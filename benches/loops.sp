@@ -105,6 +105,8 @@ set phases = ( 1 1 2 3 3 )
 * block 1 is the charge amplifier, 2 the S&H
 set blocks = ( 1 2 2 1 2 )
 let k = 0
+let measured = 0
+let unmeasured = 0
 foreach name $names
   let k = k + 1
   set ph = $phases[$&k]
@@ -213,7 +215,8 @@ foreach name $names
   let pmd = min(pmd1, pmd2)
   let pmc = min(pmc1, pmc2)
 
-  * print a loop only with negative feedback (T real and positive at 10 Hz)
+  * Print -180 deg for a loop with positive feedback (T not real and positive at 10 Hz) or with
+  * no measured crossing, so that the rows fail on it instead of being judged on the others.
   let rd = real(td[10])
   let rc = real(tc[10])
   if ( rd > 0 & fd > 0 & pmd1 > -1000 & pmd2 > -1000 )
@@ -221,12 +224,24 @@ foreach name $names
     echo "pm_{$name}_deg = $&pmd"
     let fm = fd/1e6
     echo "fc_{$name}_mhz = $&fm"
+    let measured = measured + 1
+  else
+    echo "loops: $name differential loop not measured (T at 10 Hz $&rd, crossing $&fd Hz)"
+    echo "pm_deg = -180"
+    echo "pm_{$name}_deg = -180"
+    let unmeasured = unmeasured + 1
   end
   if ( rc > 0 & fc > 0 & pmc1 > -1000 & pmc2 > -1000 )
     echo "pm_cm_deg = $&pmc"
     echo "pm_cm_{$name}_deg = $&pmc"
     let fm = fc/1e6
     echo "fc_cm_{$name}_mhz = $&fm"
+    let measured = measured + 1
+  else
+    echo "loops: $name common-mode loop not measured (T at 10 Hz $&rc, crossing $&fc Hz)"
+    echo "pm_cm_deg = -180"
+    echo "pm_cm_{$name}_deg = -180"
+    let unmeasured = unmeasured + 1
   end
 
   * OTA open-loop gain, once
@@ -239,9 +254,20 @@ foreach name $names
     meas ac ota_re find agr at=1
     if ( ota_re > 0 & ota_db > -1000 )
       echo "ota_gain_db = $&ota_db"
+    else
+      echo "loops: OTA open-loop gain not measured"
+      echo "ota_gain_db = 0"
     end
   end
 end
+
+* count the loops: five differential and five common-mode
+echo "loops_measured = $&measured"
+echo "loops_unmeasured = $&unmeasured"
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

@@ -8,7 +8,7 @@
 * that the switched circuit keeps there (the CMFB control nodes at VBN + Vocm - VCM, the floating
 * sense nodes and S&H virtual grounds at their own output); they act below ~10 kHz.
 
-.param cfg=1
+.param cfg=1 ain=0 aout=0 agp=0
 * cfg 1: transfer (P2 after RS); 2: hold (P1, P1E); 3: RS (P2 with RS)
 .param p1v={cfg==2 ? 1 : 0} p1ev={cfg==2 ? 1 : 0} p2v={cfg==2 ? 0 : 1} p2ev={cfg==2 ? 0 : 1} rsv={cfg==3 ? 1 : 0} azl={cfg==2 ? 0 : 1} hzl={cfg==3 ? 0 : 1}
 * noise reference source only (ngspice needs one with an AC value); it drives nothing
@@ -60,6 +60,21 @@ razn cap sn {1e7 + (1-azl)*1e15} noisy=0
 rhzp outp gp {1e7 + (1-hzl)*1e15} noisy=0
 rhzn outn gn {1e7 + (1-hzl)*1e15} noisy=0
 
+* S&H copy for its capacitances, every node held by a source in the transfer's phase state.
+* Its own VCM and bias keep its noise currents off the measured circuit's nodes.
+vvcmc vcmc 0 0.54
+xbiasc vdd 0 pd cvbn cvbnc cvbp cvbpc bias
+vp2c p2c 0 {vdd}
+vcinp cinp 0 dc 0.54 ac {ain}
+vcinn cinn 0 dc 0.54 ac {-ain}
+vcgp cgp 0 dc 0.54 ac {agp}
+vcgn cgn 0 dc 0.54 ac {-agp}
+vcoutp coutp 0 dc 0.54 ac {aout}
+vcoutn coutn 0 dc 0.54 ac {-aout}
+xshc vdd 0 vcmc cinp cinn coutp coutn 0 p2c p2c 0 0 cvbn cvbnc cvbp cvbpc cgp cgn cgp cgn cmfbc cmfbc sh
+bfixc fixc 0 v=v(cvbn)
+rfixc fixc cmfbc 1e7 noisy=0
+
 * starting guesses
 .nodeset v(cap)=0.54 v(can)=0.54 v(sp)=0.54 v(sn)=0.54 v(outp)=0.54 v(outn)=0.54
 .nodeset v(gp)=0.54 v(gn)=0.54 v(cmfb_ca)=0.25 v(cmfb_sh)=0.25
@@ -72,7 +87,7 @@ reset
 noise v(cap,can) vnref dec 20 10k 10G
 let ca_one = noise2.onoise_total*1000
 set ca_one = $&ca_one
-* S&H input switches opening at P2E, through Cs/Cfb = 1
+* S&H input switches, frozen with the virtual ground when P2E opens, through Cs/Cfb = 1
 noise v(swd) vnref dec 20 10k 10G
 let sh_switch = noise4.onoise_total*1000
 set sh_switch = $&sh_switch
@@ -80,12 +95,12 @@ set sh_switch = $&sh_switch
 noise v(gp,gn) vnref dec 20 10k 10G
 let sh_p2 = noise6.onoise_total*1000
 set sh_p2 = $&sh_p2
-* S&H autozero: virtual ground at the end of RS, times (Cs + Cfb + Cin)/Cfb
+* S&H autozero: virtual ground at the end of RS, later times (Cs + Cfb + Cin)/Cfb
 alterparam cfg=3
 reset
 noise v(gp,gn) vnref dec 20 10k 10G
-let sh_autozero = noise8.onoise_total*2085/1000*1000
-set sh_autozero = $&sh_autozero
+let sh_rs_ground = noise8.onoise_total*1000
+set sh_rs_ground = $&sh_rs_ground
 * S&H output in hold
 alterparam cfg=2
 reset
@@ -93,14 +108,45 @@ noise v(outp,outn) vnref dec 20 10k 10G
 let sh_hold = noise10.onoise_total*1000
 set sh_hold = $&sh_hold
 
+* S&H capacitances at 1 kHz from the copy: the current into a held virtual ground
+define cap(current) imag(current)/(2*pi*1e3)*1e15
+alterparam cfg=1
+alterparam ain=1
+reset
+ac lin 1 1k 1k
+let cs_ff = -cap(i(vcgp))
+set cs = $&cs_ff
+alterparam ain=0
+alterparam aout=1
+reset
+ac lin 1 1k 1k
+let cfb_ff = cap(i(vcgp))
+set cfb = $&cfb_ff
+alterparam aout=0
+alterparam agp=1
+reset
+ac lin 1 1k 1k
+let ground_ff = -cap(i(vcgp))
+let sh_cin_ff = ground_ff - $cs - $cfb
+let sh_rs_factor = ground_ff/$cfb
+print sh_cin_ff sh_rs_factor
+
 let noise_ca_mv = $ca_one*sqrt(2)
-let noise_sh_autozero_mv = $sh_autozero
+let noise_sh_autozero_mv = $sh_rs_ground*sh_rs_factor
+let noise_sh_rs_ground_mv = $sh_rs_ground
 let noise_sh_switch_mv = $sh_switch
 let noise_sh_p2_mv = $sh_p2
 let noise_sh_hold_mv = $sh_hold
 let noise_mv_rms = sqrt(noise_ca_mv^2 + noise_sh_autozero_mv^2 + noise_sh_switch_mv^2 + noise_sh_p2_mv^2 + noise_sh_hold_mv^2)
 echo "estimate from .noise, per sample, differential output, mV rms:"
 print noise_ca_mv noise_sh_autozero_mv noise_sh_switch_mv noise_sh_p2_mv noise_sh_hold_mv noise_mv_rms
+* the virtual ground's own noise at the end of RS, for the model bench, which scales it by its
+* measured (Cs + Cfb + Cin)/Cfb
+print noise_sh_rs_ground_mv
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

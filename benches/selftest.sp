@@ -2,6 +2,7 @@
 
 .include benches/blocks.inc
 .include benches/supplies.inc
+.include spice/seq.spice
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
 
 * run CLK at 100 kHz after the supply ramp, P1 first
@@ -36,7 +37,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .save v(outp) v(outn) v(pass) v(done) v(xdut.inj) v(xdut.swap) v(xdut.sten) v(xdut.pstb) v(xdut.p1)
-.tran 50n 95u 0 10n uic
+.tran 50n 91u 0 10n uic
 
 .control
 run
@@ -77,7 +78,7 @@ if got(tstb)*got(tend)
 end
 
 * read PASS after DONE
-meas tran vpass find v(pass) at=94u
+meas tran vpass find v(pass) at=90.8u
 
 * print each figure only when every measure that it needs succeeded
 if got(vzero)*got(vpos)*got(vneg)
@@ -98,6 +99,10 @@ if got(tdone)
   let done_us = tdone*1e6
   print done_us
 end
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

@@ -55,3 +55,8 @@ done
 # Figures from the reports
 python3 "$root/flow/figures.py" "$work"
 echo "flow: finished in $(( $(date +%s) - start )) s"
+
+# Report this script's CPU time with its children's for the CI summary (scripts/cpu_report.py)
+read -r -a stat < /proc/$$/stat
+echo "cpu ticks (user system):"
+echo "$(( stat[13] + stat[15] )) $(( stat[14] + stat[16] ))"

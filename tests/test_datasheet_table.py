@@ -12,19 +12,26 @@ def full_rows(value="1.0"):
     return [{"row": row, "where": "tt", "value": value} for row, *_ in table.ROWS]
 
 
+LIMITS = {row: {"name": row, "max": 1.0} for row, *_ in table.ROWS}
+
+
+def characteristics(rows, limits=LIMITS):
+    return table.characteristics(table.figures(rows), limits)
+
+
 def test_least_typical_greatest_in_both_orders():
     for order in ([("slow", "5.9"), ("tt", "6.0"), ("fast", "6.1")],
                   [("fast", "6.1"), ("tt", "6.0"), ("slow", "5.9")]):
         rows = full_rows() + [{"row": "sensitivity", "where": w, "value": v} for w, v in order]
         rows = [r for r in rows if not (r["row"] == "sensitivity" and r["value"] == "1.0")]
-        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+        line = next(l for l in characteristics(rows).splitlines()
                     if l.startswith("| Sensitivity, capacitors"))
         cells = [c.strip() for c in line.split("|")]
         assert cells[2:5] == ["5.9", "6", "6.1"]
 
 
 def test_single_typical_figure_has_no_range():
-    line = next(l for l in table.characteristics(table.figures(full_rows("0.9"))).splitlines()
+    line = next(l for l in characteristics(full_rows("0.9")).splitlines()
                 if l.startswith("| Output noise"))
     cells = [c.strip() for c in line.split("|")]
     assert cells[2:5] == ["", "0.9", ""]
@@ -33,7 +40,7 @@ def test_single_typical_figure_has_no_range():
 def test_missing_row_fails():
     rows = [r for r in full_rows() if r["row"] != "noise"]
     with pytest.raises(table.BadInput):
-        table.characteristics(table.figures(rows))
+        characteristics(rows)
 
 
 def test_garbled_value_fails():
@@ -57,11 +64,51 @@ def test_typical_is_the_worst_loop_in_both_orders():
     for order in (["70", "95"], ["95", "70"]):
         rows = [r for r in full_rows() if r["row"] != "stability"]
         rows += [{"row": "stability", "where": "tt", "value": v} for v in order]
-        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+        line = next(l for l in characteristics(rows).splitlines()
                     if l.startswith("| Phase margin, differential"))
         assert [c.strip() for c in line.split("|")][2:5] == ["70", "70", "95"]
         rows = [r for r in full_rows() if r["row"] != "startup"]
         rows += [{"row": "startup", "where": "tt", "value": v} for v in order]
-        line = next(l for l in table.characteristics(table.figures(rows)).splitlines()
+        line = next(l for l in characteristics(rows).splitlines()
                     if l.startswith("| Bias start-up"))
         assert [c.strip() for c in line.split("|")][2:5] == ["70", "95", "95"]
+
+
+def test_limit_column_reads_ranges_bounds_and_stretch_rows():
+    assert table.limit({"min": 5.82, "max": 6.18}) == "5.82 to 6.18"
+    assert table.limit({"min": 60.0}) == ">= 60"
+    assert table.limit({"max": 0.36}) == "<= 0.36"
+    assert table.limit({"max": 0.1, "stretch": True}) == "<= 0.1 (stretch)"
+    assert table.limit({"stretch": True}) == "reported"
+
+
+def test_limit_is_placed_beside_its_row():
+    limits = dict(LIMITS, noise={"name": "noise", "max": 1.2}, settling={"name": "settling", "max": 3.0})
+    lines = characteristics(full_rows(), limits).splitlines()
+    noise = next(l for l in lines if l.startswith("| Output noise"))
+    settling = next(l for l in lines if l.startswith("| Settling"))
+    assert [c.strip() for c in noise.split("|")][5] == "<= 1.2"
+    assert [c.strip() for c in settling.split("|")][5] == "<= 3"
+
+
+def test_row_without_limit_fails():
+    limits = {row: spec for row, spec in LIMITS.items() if row != "memory"}
+    with pytest.raises(table.BadInput):
+        characteristics(full_rows(), limits)
+
+
+def test_included_file_adds_its_rows_and_the_project_file_its_own(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "locked.toml").write_text('[[spec]]\nname = "noise"\nfigure = "noise.n"\nmax = 1.2\n')
+    (tmp_path / "signoff" / "main.toml").write_text(
+        'include = "signoff/locked.toml"\n[[spec]]\nname = "memory"\nfigure = "channel.m"\nmax = 0.36\n')
+    found = table.specs("signoff/main.toml", tmp_path)
+    assert table.limit(found["noise"]) == "<= 1.2" and table.limit(found["memory"]) == "<= 0.36"
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(table.BadInput):
+        table.specs("none.toml", tmp_path)
+    (tmp_path / "bad.toml").write_text("[[spec]\n")
+    with pytest.raises(table.BadInput):
+        table.specs("bad.toml", tmp_path)

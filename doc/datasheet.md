@@ -5,9 +5,9 @@ differential voltage of 6 mV/fF over +/-60 fF (full scale 360 mV) at 100 kS/s. I
 1.2 V (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2 sg13_lv devices. The channel is a fully
 differential switched-capacitor charge amplifier with correlated double sampling (CDS), so the
 OTA's offset, its flicker noise and the sense nodes' kT/C are removed in every sample. A
-power-down pin cuts the supply current to about 1 uA, the channel wakes within 25 us, and a
-self-test injects +/-40 fF from on-chip capacitors so that a tester can check the part without
-shaking it.
+power-down pin stops every bias current, the channel wakes within 25 us, and a self-test
+injects +/-40 fF from on-chip capacitors so that a tester can check the part without shaking
+it.
 
 ## Block diagram
 
@@ -48,6 +48,23 @@ sequencer are used only in self-test.
 The output is defined as OUTP - OUTN = 6 mV/fF x (C_T - C_B), with VREF = 0.9 V. The sensor is
 expected to have 500 fF per side at rest and up to about 1 pF of parasitic capacitance from each
 sense node to ground. Load each output with no more than 2 pF.
+
+## Interface
+
+The logic inputs (CLK, PD, ST, RST_N) are CMOS inputs referred to VDD and VSS. Drive them rail
+to rail with edges of a few nanoseconds. They switch near VDD/2, and the benches drive them
+through 100 ohm (CLK) or 1 kohm with 2 ns edges. PASS and DONE come from sg13g2_buf_1 cells and
+swing from VSS to VDD. The table gives the timing and load figures that you integrate the part
+with.
+
+| Item | Value | Note |
+|---|---|---|
+| OUTP, OUTN valid | from 0.3 us after CLK rises until CLK falls | the held sample is already within 0.1 uV of its value at the end of the hold 0.3 us into it (offset bench, tt and slow, schematic with the extracted core) |
+| ST high | at least one CLK period (10 us) | a rising CLK edge must see it. The run starts at the second rising edge after that |
+| ST low before a rerun | at least one CLK period | a rising CLK edge must see ST low, or no new rising edge is found |
+| RST_N low | at least 100 ns | the flip-flops' reset needs 4.1 ns at the standard cells' slow corner with 2.5 ns edges (their Liberty) |
+| VREF load | 2.2 pC per sample (0.22 uA average) at tt | EX charges the sensor and EXB the 1 pF of Ccc once a sample (wakeup bench, +60 fF, tt, VREF through 10 ohm with 1 nF) |
+| VCM load | below 0.03 pC per sample, net | VCM only sets levels. Each switch connection takes a transient charge that the bench's 1 nF supplies |
 
 ## Normal operation
 
@@ -119,8 +136,9 @@ scale. Choose a sensor close to 500 fF per side.
 ## Power-down and wake-up
 
 Driving PD high stops the bias generator, opens the comparator's ladder and freezes the phases
-in the P1 state with EX at VSS. The supply current falls to 1.4 uA at the fast corner and
-85 C, the worst case. The clock can keep running in power-down. After PD falls, the bias starts within about 1 us, and the clock
+in the P1 state with EX at VSS. Only leakage remains (the power-down current under the
+electrical characteristics, largest at the fast corner and 85 C). The clock can keep running
+in power-down. After PD falls, the bias starts within about 1 us, and the clock
 generator holds WAKE high for two CLK periods, during which the common-mode loops of the charge
 amplifier and the S&H are refreshed fully. The first sample within 0.36 mV of its final value
 comes 15 us (tt) to 25 us (slow) after PD falls. Discard the samples before that.
@@ -136,9 +154,13 @@ The self-test checks the whole signal path from the sense nodes to the output. R
 follows:
 
 1. Keep the sensor at rest and the channel sampling (PD low, CLK running).
-2. Raise ST. It is synchronised to CLK, so hold it high for at least two CLK periods.
-3. Wait for DONE to fall, then to rise again (about 9 periods, 90 us).
-4. Read PASS while DONE is high. PASS and DONE hold until the next rising edge of ST or RST_N.
+2. Raise ST. It is synchronised to CLK, so hold it high for at least one CLK period (see the
+   interface table).
+3. Wait for DONE to rise. It rises at the eighth rising CLK edge after the first one that sees
+   ST high, 80 to 90 us after ST rises. After a reset DONE is already low. After a previous
+   run it falls at the start of the new run.
+4. Read PASS while DONE is high. PASS and DONE hold until the next run starts. Driving RST_N
+   low clears PASS and DONE at once.
 
 During the run the sequencer injects zero, then +40 fF, then -40 fF through the on-chip 20 fF
 test capacitors, and the window comparator checks each held sample against thresholds at
@@ -220,11 +242,14 @@ noise term is white per sample in the model, so the spectrum is flat at 4.0 uV/r
 For system simulation you can use `model/flacap.sv`, a real-number SystemVerilog model of the
 channel (module flacap_model, and flacap_model_top with the sequencer), which runs in Icarus
 with `-g2012`. It takes dC in fF as a real input and gives the held differential output in
-volts, with the window comparator's LO and HI. Its parameters (Cf, the sense node's
-capacitance, each OTA's gain against output swing, the S&H's Cs/Cfb, the settling time
-constant, the offset, the bias start-up and five noise terms) come from the model bench, which
-writes them for a corner as `model_params.svh`, for example with `signoff sim
-signoff/flacap.toml model --corner tt`. At tt, slow and fast the model's sensitivity is within
+volts, with the window comparator's LO and HI. Its parameters come from block runs of the
+model bench at one corner, which writes them as `model_params.svh` (for example with `signoff
+sim signoff/flacap.toml model --corner tt`). They are Cf, Ccc, Ct and the rest of each sense
+node per side, each OTA's gain against output swing, the S&H's Cs, Cfb and Cin, the settling
+time constant, the PEX delay, the WAKE periods, the bias start-up and five noise terms. The
+sensor's rest capacitance C0 and parasitic Cp are parameters too, so the offset from the
+capacitor imbalance and the gain change for a sensor away from 500 fF come out of the model's
+own equations. flacap_model_top takes the same parameter set. At tt, slow and fast the model's sensitivity is within
 0.17 % of the transistors' (table above). The model has no mismatch, and its noise is white per
 sample.
 

@@ -284,3 +284,21 @@ block bench kept outside the repository while the block was designed, named as s
 55. The half-turn deal by distance alone put the two sides' Cf centroids 11.7 um apart. Cause:
     with this column pattern the P columns next to the centre all lie on one side. Fix: a greedy
     deal that weighs distance from the centre against centroid shift. Result: 0.5 um.
+
+## The model from block runs alone (scripts/model_bench.py, benches/model/)
+56. The settling deck's transfer, timed while WAKE was still high, read a time constant of
+    109.8 ns against 113.4 ns with WAKE low (tt). Cause: in WAKE's P2 the CMFB sense
+    capacitors are off the outputs, so the S&H saw less load. Fix: two short CLK periods run
+    the WAKE count out before the transfer.
+57. Without the window comparator the settling deck read 105.9 ns against 113.1 ns. Cause: the
+    comparator's input is about 7 % of the S&H's settling load. Fix: it stays in the deck.
+58. A third short wake period cost 18 CPU-s at tt, because each CLK edge of the whole analog
+    path is expensive. Fix: two periods only, and a count above 2 makes the deck print nothing,
+    so the bench fails.
+59. The planted fault sh_cfb_fifth_unit read "not measured" instead of failing its row. Cause:
+    the settling deck accepted a held step only between 0.3 and 0.42 V, and the fault's step is
+    288 mV. Fix: the deck asks only for a step above 0.1 V, so that model_sensitivity reads
+    4.80 mV/fF under the fault.
+60. With CLK low through the supply ramp the model bench's channel run stopped at slow with
+    "timestep too small" at 0.31 us (node vdd). Fix: CLK ramps with the supply and falls at
+    0.55 us, while PD still holds the P1 state.
