@@ -11,7 +11,7 @@
 #   make model-noise            a long noise record of the model at typical, with its spectrum (datasheet)
 #   make datasheet              the datasheet's plots and characteristics table from the last make test
 #   make selftest-rest          the self-test at typical with the sensor at rest offsets (datasheet)
-#   make rest-capacitance       the channel at typical with 450 and 550 fF sensors (datasheet)
+#   make rest-capacitance       the channel and its model at typical with 450 and 550 fF sensors (datasheet)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,8 +81,9 @@ datasheet: model-linearity model-noise
 selftest-rest: rtl
 	$(SIM) selftest --corner tt --at rest=-10,-8,-7,5,6,7,10 --out build/selftest_rest
 
-rest-capacitance: rtl build/layout/ca_core.gds
+rest-capacitance: rtl build/layout/ca_core.gds $(MODEL_PARAMS)
 	$(SIM) channel --corner tt --at c0ff=450,550 --out build/rest_capacitance
+	$(PYTHON) scripts/model_records.py rest $(MODEL_PARAMS) build/rest_capacitance_model.txt
 
 # The latch bench has no row of its own: a configuration written to build/ lists it.
 latch-offset:
@@ -96,7 +97,7 @@ latch-offset:
 # (make test runs every signoff/*.toml). Cells (the extracted core among them) and options are
 # copied from signoff/flacap.toml.
 CROSS_CORNERS := ss_hot ff_low_vdd ff_cold ss_cold_rc_bcs ff_hot_rc_wcs
-CROSS_BENCHES := bias loops clock latch_offset selftest
+CROSS_BENCHES := bias loops clock latch_offset selftest channel
 CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)/$(corner).log))
 
 crossings: rtl build/layout/ca_core.gds
@@ -108,7 +109,8 @@ crossings: rtl build/layout/ca_core.gds
 	    ss_hot ss 1.08 85  ff_low_vdd ff 1.08 85  ff_cold ff 1.32 -40; \
 	  printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\nparams = {vref = 0.9}\n' \
 	    ss_cold_rc_bcs ss 1.08 -40 bcs bcs bcs  ff_hot_rc_wcs ff 1.32 85 wcs wcs wcs; \
-	  for bench in $(CROSS_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; done; \
+	  for bench in $(CROSS_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench; \
+	    if [ $$bench = channel ]; then printf '%s\n' 'as_printed = ["memory_mv", "memory_up_mv", "memory_down_mv"]'; fi; done; \
 	} > build/crossings/crossings.toml
 	$(MAKE) --no-print-directory $(CROSS_LOGS)
 	@failed=0; for log in $(CROSS_LOGS); do \

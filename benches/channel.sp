@@ -2,7 +2,7 @@
 
 .include benches/blocks.inc
 .include benches/sensor.inc
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
+.include benches/seq_reset.inc
 .include benches/supplies.inc
 
 * run CLK at 100 kHz after the supply ramp, P1 first
@@ -14,27 +14,26 @@ vpd pds 0 pwl(0 0 {tramp} {vdd} 1u {vdd} 1.002u 0)
 rpd pds pd 1k
 vst sts 0 0
 rst sts st 1k
-* The sequencer's registers are unknown until the clock's rise in the supply ramp resets them,
-* because RST_N stays low.
+* hold the sequencer in reset (benches/seq_reset.inc)
 vrst rsts 0 0
 rrst rsts rst_n 1k
 
-* move the sensor trims 1 us into P1 of each period (dC = 0, then -60, +60, +60, -30, 0, +30,
-* +60, -60 fF in the eight sampled periods)
-vtt1 tt1 0 pwl(0 1 11u 1 11.01u 0 21u 0 21.01u 1 81u 1 81.01u 0)
-vtt2 tt2 0 pwl(0 1 11u 1 11.01u 0 21u 0 21.01u 1 41u 1 41.01u 0 51u 0 51.01u 1 81u 1 81.01u 0)
-vtt3 tt3 0 pwl(0 0 21u 0 21.01u 1 41u 1 41.01u 0 61u 0 61.01u 1 81u 1 81.01u 0)
-vtt4 tt4 0 pwl(0 0 21u 0 21.01u 1 41u 1 41.01u 0 71u 0 71.01u 1 81u 1 81.01u 0)
-vtb1 tb1 0 pwl(0 1 21u 1 21.01u 0 41u 0 41.01u 1 71u 1 71.01u 0 81u 0 81.01u 1)
-vtb2 tb2 0 pwl(0 1 21u 1 21.01u 0 41u 0 41.01u 1 61u 1 61.01u 0 81u 0 81.01u 1)
-vtb3 tb3 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 41u 0 41.01u 1 51u 1 51.01u 0 81u 0 81.01u 1)
-vtb4 tb4 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 81u 0 81.01u 1)
+* move the sensor trims 1 us into P1 of each period: dC = 0 (in WAKE), -30, 0, +30, then -60 five
+* times, +60 five times, -60 twice, then -60 and +60 at Cp = 2 pF
+vtt1 tt1 0 pwl(0 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
+vtt2 tt2 0 pwl(0 1 11u 1 11.01u 0 21u 0 21.01u 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
+vtt3 tt3 0 pwl(0 0 31u 0 31.01u 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
+vtt4 tt4 0 pwl(0 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
+vtb1 tb1 0 pwl(0 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
+vtb2 tb2 0 pwl(0 1 31u 1 31.01u 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
+vtb3 tb3 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
+vtb4 tb4 0 pwl(0 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
 * c0ff is the sensor's rest capacitance per side (500 fF, for which Ccc is sized)
 .param c0ff=500
 xsens ex sp sn 0 tt1 tt2 tt3 tt4 tb1 tb2 tb3 tb4 bench_sensor c0={c0ff*1e-15}
 
-* add a second 1 pF on each sense node from period 7 on
-vcp2 cp2 0 pwl(0 0 71u 0 71.01u 1)
+* add a second 1 pF on each sense node for the last two periods
+vcp2 cp2 0 pwl(0 0 161u 0 161.01u 1)
 ccp2p sp cp2p 1p
 ccp2n sn cp2n 1p
 scp2p cp2p 0 cp2 0 bench_sw
@@ -49,21 +48,26 @@ cloadn outn 0 2p
 * The input pair's nodes carry the extracted core's net names (xota_c1, xota_c2, xota_ts).
 .save v(outp) v(outn) v(sp) v(sn) v(xdut.cap) v(xdut.can) v(xdut.pex) i(vvdd)
 .save v(xdut.xca.xcore.xota_c1) v(xdut.xca.xcore.xota_c2) v(xdut.xca.xcore.xota_ts)
-.tran 50n 95u 0 10n uic
+.tran 50n 185u 0 10n uic
 
 .control
 run
 
 * mark every measure missing until it succeeds, because a failed one keeps its old value
 define got(x) (x lt 1e98)
-foreach name h1 h2 h3 h4 h5 h6 h7 h8 tpex cafinal tca shfinal tsh cm0 cmdevmax ivdd
+foreach name hm30 hzero hp30 hm60 hup hp60 hdown hm60b hcpm60 hcpp60 tpex cm0 cmdevmax ivdd
+  let $name = 1e99
+end
+foreach name tpexup tpexdown caupbase caupbaseref caupref caup caupend tcaup shup shupend tshup
+  let $name = 1e99
+end
+foreach name cadownbase cadownbaseref cadownref cadown cadownend tcadown shdown shdownend tshdown shfinal
   let $name = 1e99
 end
 
 * note where the run ended, because a measure over a window past the end still succeeds
 let tstop = vecmax(time)
 
-* read the held samples 0.1 us before CLK falls
 let vout = v(outp) - v(outn)
 let vca = v(xdut.cap) - v(xdut.can)
 
@@ -71,25 +75,69 @@ let vca = v(xdut.cap) - v(xdut.can)
 set wr_singlescale
 set wr_vecnames
 wrdata channel_wave.txt vout vca v(xdut.pex)
-meas tran h1 find vout at=24.9u
-meas tran h2 find vout at=34.9u
-meas tran h3 find vout at=44.9u
-meas tran h4 find vout at=54.9u
-meas tran h5 find vout at=64.9u
-meas tran h6 find vout at=74.9u
-meas tran h7 find vout at=84.9u
-meas tran h8 find vout at=94.9u
+
+* read the held samples 0.1 us before CLK falls
+echo "channel: reading the held samples"
+meas tran hm30 find vout at=24.9u
+meas tran hzero find vout at=34.9u
+meas tran hp30 find vout at=44.9u
+meas tran hm60 find vout at=94.9u
+meas tran hup find vout at=104.9u
+meas tran hp60 find vout at=144.9u
+meas tran hdown find vout at=154.9u
+meas tran hm60b find vout at=164.9u
+meas tran hcpm60 find vout at=174.9u
+meas tran hcpp60 find vout at=184.9u
+
+* Settling is judged in the first sample after each full-scale reversal, against a settled sample
+* at the same dC at the same point of its period, so that what is left at the end of P2 counts.
+* CAP-CAN is judged on its change from 20 ns before PEX, because the S&H holds only that change,
+* and CAP-CAN's reset level carries a few tenths of a mV of the last samples.
+echo "channel: timing the settling after each reversal"
+meas tran tpexup when v(xdut.pex)=0.6 rise=1 from=95u to=97.5u
+meas tran tpexdown when v(xdut.pex)=0.6 rise=1 from=145u to=147.5u
+
+* time the rise to +60 fF against the fifth +60 fF sample, 40 us later
+if got(tpexup)
+  let tbase = tpexup - 20n
+  let tbaseref = tbase + 40u
+  meas tran caupbase find vca at=$&tbase
+  meas tran caupbaseref find vca at=$&tbaseref
+  meas tran caupref find vca at=139.98u
+  meas tran caupend find vca at=99.98u
+  let caup = caupref - caupbaseref + caupbase
+  let eca = abs(vca - caup)
+  meas tran tcaup when eca=0.36m cross=last from=$&tpexup to=99.98u
+end
+meas tran shup find vout at=139.98u
+meas tran shupend find vout at=99.98u
+let esh = abs(vout - shup)
+if got(tpexup)
+  meas tran tshup when esh=0.36m cross=last from=$&tpexup to=99.98u
+end
+
+* time the fall to -60 fF against the next -60 fF sample, 10 us later
+if got(tpexdown)
+  let tbase = tpexdown - 20n
+  let tbaseref = tbase + 10u
+  meas tran cadownbase find vca at=$&tbase
+  meas tran cadownbaseref find vca at=$&tbaseref
+  meas tran cadownref find vca at=159.98u
+  meas tran cadownend find vca at=149.98u
+  let cadown = cadownref - cadownbaseref + cadownbase
+  let eca = abs(vca - cadown)
+  meas tran tcadown when eca=0.36m cross=last from=$&tpexdown to=149.98u
+end
+meas tran shdown find vout at=159.98u
+meas tran shdownend find vout at=149.98u
+let esh = abs(vout - shdown)
+if got(tpexdown)
+  meas tran tshdown when esh=0.36m cross=last from=$&tpexdown to=149.98u
+end
 
 * time PEX in the settled +60 fF period
-meas tran tpex when v(xdut.pex)=0.6 rise=1 from=35u to=37u
-
-* time the settling of CAP-CAN and of the output from that PEX edge
-meas tran cafinal find vca at=39.98u
-let eca = abs(vca - cafinal)
-meas tran tca when eca=0.36m cross=last from=35u to=39.98u
-meas tran shfinal find vout at=39.98u
-let esh = abs(vout - shfinal)
-meas tran tsh when esh=0.36m cross=last from=35u to=39.98u
+meas tran tpex when v(xdut.pex)=0.6 rise=1 from=135u to=137.5u
+meas tran shfinal find vout at=139.98u
 
 * measure the input common-mode shift from 20 ns before that edge to the end of P2
 let cmin = (v(sp) + v(sn))/2
@@ -98,13 +146,14 @@ if got(tpex)
   let tafter = tpex + 0.5u
   meas tran cm0 find cmin at=$&tbefore
   let cmdev = abs(cmin - cm0)
-  meas tran cmdevmax max cmdev from=$&tafter to=39.98u
+  meas tran cmdevmax max cmdev from=$&tafter to=139.98u
 end
 
-* scan every PEX edge of the sampled periods (P2 from 15 to 90 us) for the input pair's lowest
+* scan every PEX edge of the sampled periods (P2 from 15 to 180 us) for the input pair's lowest
 * Vds, from 20 ns before the edge to 0.5 us after; the loops bench prints the pair's Vdsat
 * The common-mode spike is taken at the rising edges only, because at a falling edge P1 closes the
 * autozero within 20 ns and moves the sense nodes to the output common mode.
+echo "channel: scanning the PEX edges"
 let sat1 = v(xdut.xca.xcore.xota_c1) - v(xdut.xca.xcore.xota_ts)
 let sat2 = v(xdut.xca.xcore.xota_c2) - v(xdut.xca.xcore.xota_ts)
 let satmin = 1e99
@@ -112,8 +161,8 @@ let spikemax = 0
 let edges = 0
 let rising = 1
 let tsearch = 15e-6
-while tsearch lt 91e-6
-  let tsearchend = tsearch + 2e-6
+while tsearch lt 181e-6
+  let tsearchend = tsearch + 2.5e-6
   foreach name tedge tend edgecm edgesat1 edgesat2 edgespike
     let $name = 1e99
   end
@@ -151,26 +200,26 @@ end
 meas tran ivdd avg i(vvdd) from=20u to=70u
 
 * print each figure only when every measure that it needs succeeded
-if got(h1)*got(h3)*got(h4)*got(h5)*got(h6)
+if got(hm30)*got(hzero)*got(hp30)*got(hm60)*got(hp60)
   echo "point_dc_ff = -60"
-  echo "point_held_v = $&h1"
+  echo "point_held_v = $&hm60"
   echo "point_dc_ff = -30"
-  echo "point_held_v = $&h4"
+  echo "point_held_v = $&hm30"
   echo "point_dc_ff = 0"
-  echo "point_held_v = $&h5"
+  echo "point_held_v = $&hzero"
   echo "point_dc_ff = 30"
-  echo "point_held_v = $&h6"
+  echo "point_held_v = $&hp30"
   echo "point_dc_ff = 60"
-  echo "point_held_v = $&h3"
+  echo "point_held_v = $&hp60"
 
   * fit the five points at Cp = 1 pF
   let dcv = vector(5)*30 - 60
   let held = vector(5)
-  let held[0] = h1
-  let held[1] = h4
-  let held[2] = h5
-  let held[3] = h6
-  let held[4] = h3
+  let held[0] = hm60
+  let held[1] = hm30
+  let held[2] = hzero
+  let held[3] = hp30
+  let held[4] = hp60
   let xm = mean(dcv)
   let ym = mean(held)
   let slope = mean((dcv - xm)*(held - ym))/mean((dcv - xm)*(dcv - xm))
@@ -180,11 +229,37 @@ if got(h1)*got(h3)*got(h4)*got(h5)*got(h6)
   print sensitivity_mv_ff error_pct_fs
 end
 
-if got(tpex)*got(cafinal)*got(tca)*got(shfinal)*got(tsh)
-  let settling_us = (tca - tpex)*1e6
+* mark a settling figure failed when its sample is still off the settled value at the end of P2
+let caupleft = abs(caupend - caup)*1000
+let cadownleft = abs(cadownend - cadown)*1000
+let shupleft = abs(shupend - shup)*1000
+let shdownleft = abs(shdownend - shdown)*1000
+echo "channel: left at the end of P2 (mV), CAP-CAN up $&caupleft down $&cadownleft, output up $&shupleft down $&shdownleft"
+if got(tpexup)*got(tpexdown)*got(tcaup)*got(tcadown)*(caupleft lt 0.36)*(cadownleft lt 0.36)
+  let settleup = (tcaup - tpexup)*1e6
+  let settledown = (tcadown - tpexdown)*1e6
+  echo "channel: CAP-CAN settling (us), up $&settleup down $&settledown"
+  let settling_us = settleup
+  if settledown gt settleup
+    let settling_us = settledown
+  end
   print settling_us
-  let settling_us = (tsh - tpex)*1e6
+else
+  echo "channel: CAP-CAN has not settled by the end of P2"
+  echo "settling_us = failed"
+end
+if got(tpexup)*got(tpexdown)*got(tshup)*got(tshdown)*(shupleft lt 0.36)*(shdownleft lt 0.36)
+  let settleup = (tshup - tpexup)*1e6
+  let settledown = (tshdown - tpexdown)*1e6
+  echo "channel: output settling (us), up $&settleup down $&settledown"
+  let settling_us = settleup
+  if settledown gt settleup
+    let settling_us = settledown
+  end
   print settling_us
+else
+  echo "channel: the output has not settled by the end of P2"
+  echo "settling_us = failed"
 end
 
 if got(ivdd)*(tstop gt 70e-6)
@@ -192,36 +267,45 @@ if got(ivdd)*(tstop gt 70e-6)
   print i_active_ua
 end
 
-if got(cm0)*got(cmdevmax)*(tstop gt 39.98e-6)
+if got(cm0)*got(cmdevmax)*(tstop gt 139.98e-6)
   let cm_excursion_mv = cmdevmax*1000
   print cm_excursion_mv
 end
 
-if edges eq 16
+if edges eq 34
   let cm_edge_peak_mv = spikemax*1000
   let edge_vds_min_mv = satmin*1000
   print cm_edge_peak_mv edge_vds_min_mv
 end
 
 * compare the two-point slope at Cp = 2 pF with the one at 1 pF
-if got(h1)*got(h3)*got(h7)*got(h8)
-  let sensitivity_cp2_mv_ff = (h7 - h8)/120*1000
-  let cp1_two_point = (h3 - h1)/120*1000
+if got(hm60)*got(hp60)*got(hcpm60)*got(hcpp60)
+  let sensitivity_cp2_mv_ff = (hcpp60 - hcpm60)/120*1000
+  let cp1_two_point = (hp60 - hm60)/120*1000
   let cp_shift_pct = (sensitivity_cp2_mv_ff - cp1_two_point)/cp1_two_point*100
   print sensitivity_cp2_mv_ff cp_shift_pct
 end
 
-* judge the sample after the full-scale reversal against the settled +60 fF one
-if got(h2)*got(h3)
-  let memory_mv = abs(h2 - h3)*1000
-  print memory_mv
+* judge the first sample after each reversal against a settled one at the same dC
+if got(hup)*got(hp60)*got(hdown)*got(hm60b)
+  let memory_up_mv = abs(hup - hp60)*1000
+  let memory_down_mv = abs(hdown - hm60b)*1000
+  let memory_mv = memory_up_mv
+  if memory_down_mv gt memory_up_mv
+    let memory_mv = memory_down_mv
+  end
+  print memory_up_mv memory_down_mv memory_mv
 end
 
 * print the step that the opening switches leave between the end of P2 and the held sample
-if got(h3)*got(shfinal)
-  let hold_step_mv = (h3 - shfinal)*1000
+if got(hp60)*got(shfinal)
+  let hold_step_mv = (hp60 - shfinal)*1000
   print hold_step_mv
 end
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

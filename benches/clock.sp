@@ -31,10 +31,10 @@ xota2 vdd 0 vcm vcm obp obn vbn vbn vbnc vbp vbpc ota
 * kind. Gates of local inverters and NANDs sit on channels tied to their rail, switch gates on
 * channels at VCM. drv's own P1 and PEX gates are simulated, so they are not repeated here.
 
-* load P1: inverters N 3u P 6u, switches N 8u P 1u
+* load P1: inverters N 3u P 6u, switches N 10u P 1u
 xlp1a 0 p1 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xlp1b vdd p1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlp1c vcm p1 vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlp1c vcm p1 vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xlp1d vcm p1 vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * load P1E: inverter N 1u P 2u, switches N 4u
@@ -42,21 +42,21 @@ xlp1ea 0 p1e 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xlp1eb vdd p1e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlp1ec vcm p1e vcm 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* load P2: inverters and NANDs N 4u P 6u, switches N 11u
-xlp2a 0 p2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlp2b vdd p2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlp2c vcm p2 vcm 0 sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
-xlp2d vcm p2 vcm 0 sg13_lv_nmos w=5.5u l=0.13u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u
+* load P2: inverters and NANDs N 4.5u P 7u, switches N 17u
+xlp2a 0 p2 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xlp2b vdd p2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xlp2c vcm p2 vcm 0 sg13_lv_nmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xlp2d vcm p2 vcm 0 sg13_lv_nmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
 
-* load P2E: inverter N 0.5u P 1u, switches N 2u
-xlp2ea 0 p2e 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlp2eb vdd p2e vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlp2ec vcm p2e vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load P2E: inverter N 1u P 2u, switches N 8u
+xlp2ea 0 p2e 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlp2eb vdd p2e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlp2ec vcm p2e vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* load RS: inverter N 0.5u P 1u, switches N 2u
-xlrsa 0 rs 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlrsb vdd rs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlrsc vcm rs vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load RS: inverter N 1u P 2u, switches N 8u
+xlrsa 0 rs 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlrsb vdd rs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlrsc vcm rs vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * load PSTB: the strobe NAND, N 1u P 1u
 xlsta 0 pstb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -129,6 +129,7 @@ meas tran tpdf when v(pd)=$&vmid fall=1
 meas tran twkf when v(wake)=$&vmid fall=1
 
 * report the reset-sample window and the delayed rise of P2E
+* P2E joins Cs to the S&H's virtual ground, so it must rise well inside RS and fall before P2.
 if ( got(tp2r) & got(trsf) )
   let rs_width_us = (trsf - tp2r)*1e6
   echo "rs_width_us = $&rs_width_us"
@@ -140,6 +141,16 @@ end
 if ( got(tp2r) & got(tp2er) )
   let p2e_delay_us = (tp2er - tp2r)*1e6
   echo "p2e_delay_us = $&p2e_delay_us"
+end
+if ( got(tp2er) & got(trsf) )
+  let p2e_rs_us = (trsf - tp2er)*1e6
+  echo "p2e_rs_us = $&p2e_rs_us"
+end
+
+* report the charge transfer's time, from PEX to the opening of the virtual-ground switch (P2E)
+if ( got(tpexr) & got(tp2ef) )
+  let transfer_us = (tp2ef - tpexr)*1e6
+  echo "transfer_us = $&transfer_us"
 end
 
 * report the non-overlap gaps, from the later fall of one pair to the earlier rise of the other
@@ -197,6 +208,10 @@ if ( got(tpdf) & got(twkf) )
   let wake_us = (twkf - tpdf)*1e6
   echo "wake_us = $&wake_us"
 end
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end

@@ -128,10 +128,10 @@ def plot_settling(run_dir, out):
     import matplotlib.pyplot as plt
     columns = wave(read_text(os.path.join(run_dir, "channel", "tt", "channel_wave.txt")))
     time = columns["time"]
-    window = [i for i, t in enumerate(time) if 35.5e-6 <= t <= 40.0e-6]
+    window = [i for i, t in enumerate(time) if 95.5e-6 <= t <= 100.0e-6]
     if not window:
-        raise BadInput("the waveform does not cover 35.5 to 40 us")
-    print(f"settling: {len(window)} samples from 35.5 to 40 us")
+        raise BadInput("the waveform does not cover 95.5 to 100 us")
+    print(f"settling: {len(window)} samples from 95.5 to 100 us")
     final_ca = columns["vca"][window[-1]]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for name, label, color in (("vout", "OUTP - OUTN", "C0"), ("vca", "CAP - CAN", "C1")):
@@ -146,7 +146,7 @@ def plot_settling(run_dir, out):
     bottom.set_ylim(-2, 2)
     for edge in (-0.36, 0.36):
         bottom.axhline(edge, color="0.5", lw=0.8, ls="--")
-    bottom.set_xlabel("time (us), +60 fF sample, PEX rises near 35.8 us")
+    bottom.set_xlabel("time (us), first +60 fF sample after -60 fF, PEX near 96.4 us")
     bottom.set_ylabel("from final (mV)")
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -162,15 +162,15 @@ def plot_wakeup(run_dir, out):
     print(f"wakeup: {len(time)} samples")
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     top.plot([t * 1e6 for t in time], [v * 1e3 for v in columns["vout"]], color="C0")
-    top.axvline(50, color="0.5", ls="--", lw=0.8)
+    top.axvline(20, color="0.5", ls="--", lw=0.8)
     top.set_ylabel("OUTP - OUTN (mV)")
     top.grid(True, alpha=0.3)
     current = [-i * 1e6 for i in columns["i(vvdd)"]]
     bottom.plot([t * 1e6 for t in time], current, color="C1", lw=0.6)
-    bottom.axvline(50, color="0.5", ls="--", lw=0.8)
+    bottom.axvline(20, color="0.5", ls="--", lw=0.8)
     bottom.set_ylim(0, 600)
     bottom.set_ylabel("supply current (uA)")
-    bottom.set_xlabel("time (us), PD released at 50 us")
+    bottom.set_xlabel("time (us), PD released at 20 us")
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(out, dpi=80)

@@ -76,8 +76,11 @@ xm3 mf m2 VDD VSS cg_inv
 xmt2n mf ckd m1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                 ; feedback closes while CK is high
 xmt2p mf ckb m1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; 2x N
 * slave: transparent while CK is high
-xmt3n m2 ckd s1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                 ; min W
-xmt3p m2 ckb s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; 2x N
+* The slave reads the master through ~2.6 ns, a hold margin for the moment at each clock edge when
+* both latches conduct.
+xdm m2d m2 VDD VSS cg_dly l=2u
+xmt3n m2d ckd s1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                 ; min W
+xmt3p m2d ckb s1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; 2x N
 xs2 Q s1 R VDD VSS cg_nor2
 xs3 sf Q VDD VSS cg_inv
 xmt4n sf ckb s1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                 ; feedback closes while CK is low
@@ -111,11 +114,11 @@ xf4 p2k p2s VDD VSS cg_inv
 * time RS and the rise of P2E from the P2 pin
 * The RC ramps set both times: rppd and cmim track each other's corners far better than a
 * current-starved stage on the bias block, whose current moves 2.4x over the corners.
-xrt p2k xr VSS rppd w=0.5u l=400u                  ; ~210 kOhm
+xrt p2k xr VSS rppd w=0.5u l=780u                  ; ~410 kOhm
 xct1 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
 xct2 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
 xct3 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit
-xct4 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit: 4 pF, RC ~0.84 us centres RS in its 0.5-1 us window
+xct4 xr VSS cap_cmim w=25.8u l=25.8u               ; 1 pF unit: 4 pF, RC ~1.6 us centres RS in its 1-2 us window
 xdr xr p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; empties the ramp while P2 is low
 xre p2k xe VSS rppd w=0.5u l=400u                  ; ~210 kOhm
 xce xe VSS cap_cmim w=25.8u l=25.8u                ; 1 pF unit: RC ~0.21 us
@@ -124,7 +127,10 @@ xst1 t1b xr VDD VSS cg_ramp
 xst2 eb xe VDD VSS cg_ramp
 
 * RS: P2 until the long ramp trips
-xa5 rsn p2k t1b VDD VSS cg_nand2
+* square the detector's slow edge with two single-device inverters before any stacked gate
+xt1 t1i t1b VDD VSS cg_inv
+xt2 t1s t1i VDD VSS cg_inv
+xa5 rsn p2k t1s VDD VSS cg_nand2
 xb5 RS rsn VDD VSS cg_invx4
 
 * P2E: rises with the short ramp, falls with p2i ahead of P2
@@ -135,7 +141,7 @@ xb6 P2E p2en VDD VSS cg_invx4
 * PEX: ~40 ns after the RS pin is low, falls after the P2 pin
 xf7 rss RS VDD VSS cg_inv
 xf8 rsk rss VDD VSS cg_inv
-xo7 q7 rsk t1b VDD VSS cg_nor2
+xo7 q7 rsk t1s VDD VSS cg_nor2
 xd7 q7d q7 VDD VSS cg_dly l=7.5u
 xd8 q8d q7d VDD VSS cg_dly l=7.5u
 xa4 pexn p2k q8d VDD VSS cg_nand2
@@ -148,8 +154,11 @@ xd3 x2 pexk VDD VSS cg_dly l=3.5u
 * wake count: 2-bit saturating counter of P1 rising edges, cleared by PD
 xr1 pdb PD VDD VSS cg_inv
 xr2 rst pdb VDD VSS cg_inv
-xq0 q0 d0 p1k rst pdb VDD VSS cg_dffr
-xq1 q1 d1 p1k rst pdb VDD VSS cg_dffr
+* buffer the counter's clock apart from the delay stage's long-L gate on p1k
+xc3 p1kb p1k VDD VSS cg_inv
+xc4 p1c p1kb VDD VSS cg_inv
+xq0 q0 d0 p1c rst pdb VDD VSS cg_dffr
+xq1 q1 d1 p1c rst pdb VDD VSS cg_dffr
 xn0 d0 q0 q1 VDD VSS cg_nor2
 xn1 d1 d0 VDD VSS cg_inv
 xw1 wkb q1 VDD VSS cg_inv

@@ -8,40 +8,47 @@
 * local complements
 xm1  p1b  P1   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter, drives 4 TG gates
 xm2  p1b  P1   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
-xm3  p2b  P2   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-xm4  p2b  P2   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
-xm5  p2eb P2E  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-xm6  p2eb P2E  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
-xm7  rsb  RS   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-xm8  rsb  RS   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum inverter
+xm3  p2b  P2   VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2x: 16 um of TG PMOS gate
+xm4  p2b  P2   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 2x
+xm5  p2eb P2E  VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2x: its PMOS must be off well before P2 falls
+xm6  p2eb P2E  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 2x
+xm7  rsb  RS   VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2x: 8 um of TG PMOS gate
+xm8  rsb  RS   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 2x
 
-* input switches (P2E), crossed: CAN drives the P side so that OUTP - OUTN follows CAP - CAN
-xm11 CAN  P2E  ap  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG ~3 kohm with 1 pF: 3 ns, CAP/CAN at 0.36-0.72 V
-xm12 CAN  p2eb ap  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG pmos 2x for the top of the swing
-xm13 CAP  P2E  an  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm11
-xm14 CAP  p2eb an  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm12
+* Every switch is sized at VCM for ss, 1.08 V and -40 C, where both devices of a gate are near
+* threshold. The on-resistances beside them come from an operating-point run at that corner.
 
-* Cs to the virtual ground (P2)
-xm15 bp   P2   GP  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG at VCM, ~3 kohm
-xm16 bp   p2b  GP  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; TG pmos
-xm17 bn   P2   GN  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm15
-xm18 bn   p2b  GN  VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xm16
+* input switches (P2), crossed: CAN drives the P side so that OUTP - OUTN follows CAP - CAN
+* They close with P2 and RS and open last, after the virtual-ground switches, so their
+* signal-dependent charge lands on a floating plate and not on Cfb.
+xm11 CAN  P2   ap  VSS sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG 17.8 kohm at VCM, 1.0 kohm at 0.36 V, 1.4 kohm at 0.72 V
+xm12 CAN  p2b  ap  VDD sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; TG pmos 2x for the top of the swing
+xm13 CAP  P2   an  VSS sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm11
+xm14 CAP  p2b  an  VDD sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as xm12
+
+* Cs to the virtual ground (P2E)
+* P2E closes them only after RS has settled the virtual ground, so the virtual ground's move at the
+* start of RS does not reach the charge amplifier through Cs, and opens them first.
+xm15 bp   P2E  GP  VSS sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG 20.8 kohm at VCM; at the virtual ground its charge is signal-independent
+xm16 bp   p2eb GP  VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG pmos, equal width: part-cancels the nmos charge
+xm17 bn   P2E  GN  VSS sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm15
+xm18 bn   p2eb GN  VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm16
 
 * empty Cs in hold (P1): both plates to VCM
-xm21 ap   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG, minimum: 1 pF in 5 us
+xm21 ap   P1   VCM VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG 167 kohm at VCM: 1 pF through two of them in 0.33 us, 15 tau in P1
 xm22 ap   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
-xm23 bp   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm23 bp   P1   VCM VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 xm24 bp   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
-xm25 an   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm25 an   P1   VCM VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 xm26 an   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
-xm27 bn   P1   VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; TG
+xm27 bn   P1   VCM VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 xm28 bn   p1b  VCM VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG
 
 * autozero and Cfb reset (RS): virtual ground to its own output
-xm31 GP   RS   OUTP VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG ~3 kohm; small, its charge lands on GP at the fall of RS and is common mode to first order
-xm32 GP   rsb  OUTP VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TG pmos, equal width: part-cancels the nmos charge
-xm33 GN   RS   OUTN VSS sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm31
-xm34 GN   rsb  OUTN VDD sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xm32
+xm31 GP   RS   OUTP VSS sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG 20.8 kohm at VCM, 21 ns with Cfb; its charge lands on GP at the fall of RS and is common mode to first order
+xm32 GP   rsb  OUTP VDD sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; TG pmos, equal width: part-cancels the nmos charge
+xm33 GN   RS   OUTN VSS sg13_lv_nmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm31
+xm34 GN   rsb  OUTN VDD sg13_lv_pmos w=4u  l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xm32
 
 * Cs, 4 units of 250 fF a side (1 pF), bottom plate on the input side
 xcs1 bp ap cap_cmim w=12.9u l=12.9u  ; Cs unit, P side

@@ -40,9 +40,9 @@ ngspice through d_cosim with Icarus, its outputs through kit standard-cell buffe
 | bias | spice/bias.spice | constant-gm beta multiplier (rppd), start-up, PD forces every line off |
 | ota, cmfb | spice/ota.spice, spice/cmfb.spice | folded cascode with regulated NMOS cascodes (~80 dB); switched-capacitor CMFB with the WAKE full refresh |
 | ca_core, ca | spice/ca_core.spice, layout/ca_core.tcl, spice/ca.spice | OTA, CMFB, unit-cap array (Cf 150, Ccc 500, Ct 20 fF per side), drawn in Magic; autozero switches and a 3 pF load on each output (behind 15 kohm in P1, direct in P2) |
-| sh | spice/sh.spice | correlated double sampler: autozeroed on the CA's reset level during RS, amplifies the transfer's change (Cs/Cfb = 1), samples at P2E, holds in P1 with each Cs emptied |
+| sh | spice/sh.spice | correlated double sampler: autozeroed on the CA's reset level during RS, amplifies the transfer's change (Cs/Cfb = 1), bottom-plate order (virtual-ground switches on P2E open first, input switches on P2), holds in P1 with each Cs emptied |
 | drv | spice/drv.spice | break-before-make EX/EXB drivers between VREF and VSS; TP/TN per the injection code, latched in P1 |
-| clkgen | spice/clkgen.spice | non-overlapping phases from CLK, the reset-sample window RS (0.5 to 1 us from the rise of P2, PEX after it), PSTB before the end of hold, WAKE for two periods after PD |
+| clkgen | spice/clkgen.spice | non-overlapping phases from CLK, the reset-sample window RS (1.0 to 2.0 us from the rise of P2, PEX after it), PSTB before the end of hold, WAKE for two periods after PD |
 | wcomp, latch | spice/wcomp.spice, spice/latch.spice | 75-unit rppd ladder (taps 33/37/53/57), two 4-input StrongARM latches with NAND SR latches, input swap |
 | sequencer | rtl/sequencer.sv, spice/seq.spice | zero, +40 fF, -40 fF; PASS and DONE; in ngspice through d_cosim |
 | model | model/flacap.sv | real-number model of the channel and its window comparator (flacap_model), and with the sequencer (flacap_model_top) |

@@ -2,8 +2,9 @@
 
 The five corners of the specification pair slow devices with cold and fast devices with hot,
 and move the passives with the devices. The crossings below take the combinations that those
-corners leave out. Each block's shortest bench is run once at each crossing, on the schematic,
-outside CI, except that the loops and self-test benches include the extracted core.
+corners leave out. Each block's shortest bench is run once at each crossing, outside CI, and so
+is the channel bench, which shows memory and settling there. The loops, self-test and channel
+benches include the extracted core, and the others simulate schematics.
 
 | crossing | process | VDD | temperature | rppd, MIM, HBT |
 |---|---|---|---|---|
@@ -23,7 +24,10 @@ crossings as corners. It is kept out of `signoff/` because `make test` runs ever
 there. Each run is `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING`, and its
 log is `build/crossings/BENCH/CROSSING.log`. A run that fails is marked in its log and the others
 go on. The target then prints every figure and every row verdict, and exits non-zero if any run
-failed. The five self-test runs take about 7 minutes each, and the rest about a minute or less.
+failed. The five self-test runs take about 7 minutes each, the five channel runs about 12
+minutes each (700 to 800 CPU-seconds), and the rest about a minute or less. To run one bench
+alone, let the target write the configuration and then run `signoff sim` on it for each crossing,
+or pass the bench list, for example `make -j2 crossings CROSS_BENCHES="clock channel"`.
 
 | block | bench | why this bench |
 |---|---|---|
@@ -32,6 +36,7 @@ failed. The five self-test runs take about 7 minutes each, and the rest about a 
 | clkgen, drv | `benches/clock.sp` | every phase edge under the real gate loads, 31 us |
 | latch | `benches/latch_offset.sp` | the latch alone resolves a 0.12 mV ramp, 5 us |
 | wcomp | `benches/selftest.sp` | the only bench that drives the ladder, strobe gating and SR latches |
+| sh, clkgen in the channel | `benches/channel.sp` | memory and settling after full-scale reversals, 185 us |
 
 The self-test bench is long (95 us of the whole channel with the sequencer), but no shorter bench
 exercises wcomp, and it holds the rows selftest_step and selftest_pass. The latch offset bench is
@@ -39,72 +44,106 @@ added because it always gives a figure, even where the self-test stops.
 
 ## Results
 
-The loops and self-test benches simulate the extracted core, as the channel's configuration
-does; bias, clock and latch figures are from the schematic. Every run finished. The runs were
-made with `make -j3 crossings` on the circuit of commit f3d8b10.
+The loops, self-test and channel benches simulate the extracted core, as the channel's
+configuration does; bias, clock and latch figures are from the schematic.
 
-### Bias
+### Bias, loops, comparator and self-test
+
+These runs were made with `make -j3 crossings` on the circuit of commit f3d8b10, before the
+reset window was widened and the S&H's switches were resized and reordered. They were not run
+again on the current circuit, and every run finished.
 
 | figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
 |---|---|---|---|---|---|---|
 | startup_us (worse of ramp and PD release) | <= 50 | 0.87 | 1.08 | 0.70 | 0.96 | 0.97 |
 | iref_ua | | 5.76 | 6.40 | 4.39 | 3.91 | 6.19 |
 | i_pd_bias_ua | | 0.095 | 0.63 | 0.009 | 0.0002 | 0.66 |
-
-### Loops
-
-| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
-|---|---|---|---|---|---|---|
 | pm_deg, worst loop (CA autozero at every crossing) | >= 60 | 64.9 | 65.4 | 66.5 | 63.1 | 67.2 |
 | pm_cm_deg, worst loop | >= 45 | 95.2 | 96.1 | 94.2 | 87.4 | 93.4 |
 | ota_gain_db | >= 67 at slow | 73.6 | 74.4 | 83.8 | 76.5 | 81.8 |
-
-### Clock and excitation
-
-The limits on RS are the project's rows reset_window and reset_gap. The strobe lead and the
-P1 to P2 gap are the order that clkgen must keep (PSTB at least 10 ns ahead of the P1 group, and
-P2 at least 5 ns after it).
-
-| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
-|---|---|---|---|---|---|---|
-| rs_width_us | 0.5 to 1.0 | 0.733 | 0.765 | 0.727 | 0.543 | 0.972 |
-| rs_pex_gap_ns | >= 20 | 60.0 | 52.3 | 27.9 | 39.8 | 44.4 |
-| p2e_delay_us | | 0.195 | 0.201 | 0.190 | 0.147 | 0.252 |
-| gap_p1_p2_ns | >= 5 | 11.18 | 9.19 | 5.44 | 8.41 | 7.41 |
-| gap_p2_p1_ns | | 11.79 | 9.56 | 5.68 | 9.04 | 7.67 |
-| p1e_lead_ns | | 3.85 | 3.17 | 1.86 | 2.85 | 2.55 |
-| p2e_lead_ns | | 3.70 | 3.08 | 1.80 | 2.69 | 2.49 |
-| pstb_lead_ns | >= 10 | 20.68 | 17.33 | 10.25 | 15.31 | 14.09 |
-| ex_skew_rise_ns | | 0.010 | 0.021 | 0.008 | 0.181 | 0.207 |
-| ex_skew_fall_ns | | 0.001 | 0.022 | 0.017 | 0.167 | 0.216 |
-| wake_us | about 19 (two periods) | 19.02 | 19.01 | 19.01 | 19.01 | 19.01 |
-
-The skew of about 0.2 ns at the two rc crossings is the MIM corner of Ccc against the bench's
-fixed sensor capacitors.
-
-### Comparator and self-test
-
-| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
-|---|---|---|---|---|---|---|
 | latch_vos_mv (no mismatch) | | 0.29 | 0.29 | 0.29 | 0.29 | 0.29 |
 | step_mv, lower of the two | 228 to 252 | 239.04 | 238.90 | 240.09 | 238.00 | 239.98 |
 | step_mv, higher of the two | 228 to 252 | 239.05 | 239.01 | 240.16 | 239.62 | 240.02 |
 | pass | 1 | 1 | 1 | 1 | 1 | 1 |
 | sh_change_mv | | 0.90 | 0.93 | 0.81 | 0.93 | 0.78 |
 
+### Clock and excitation
+
+These runs are on the current circuit, one crossing at a time with `signoff sim
+build/crossings/crossings.toml clock --corner CROSSING`. The limits on RS are the project's rows
+reset_window and reset_gap. The strobe lead and the P1 to P2 gap are the order that clkgen must
+keep (PSTB at least 10 ns ahead of the P1 group, and P2 at least 5 ns after it). P2E must rise
+inside RS and fall before P2, so p2e_rs_us and p2e_lead_ns must be positive, and transfer_us is
+the time from PEX to the fall of P2E.
+
+| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
+|---|---|---|---|---|---|---|
+| rs_width_us | 1.0 to 2.0 | 1.411 | 1.478 | 1.410 | 1.042 | 1.882 |
+| rs_pex_gap_ns | >= 20 | 57.4 | 50.6 | 26.7 | 37.1 | 42.4 |
+| p2e_delay_us |  | 0.194 | 0.200 | 0.189 | 0.146 | 0.251 |
+| p2e_rs_us |  | 1.22 | 1.28 | 1.22 | 0.90 | 1.63 |
+| transfer_us |  | 3.50 | 3.44 | 3.55 | 3.90 | 3.05 |
+| gap_p1_p2_ns | >= 5 | 11.18 | 9.20 | 5.45 | 8.40 | 7.42 |
+| gap_p2_p1_ns |  | 11.94 | 9.66 | 5.75 | 9.20 | 7.74 |
+| p1e_lead_ns |  | 3.85 | 3.16 | 1.86 | 2.86 | 2.55 |
+| p2e_lead_ns |  | 3.71 | 3.07 | 1.79 | 2.70 | 2.49 |
+| pstb_lead_ns | >= 10 | 20.68 | 17.34 | 10.25 | 15.31 | 14.09 |
+| ex_skew_rise_ns |  | 0.011 | 0.021 | 0.008 | 0.179 | 0.202 |
+| ex_skew_fall_ns |  | 0.001 | 0.021 | 0.017 | 0.167 | 0.214 |
+| wake_us | about 19 (two periods) | 19.02 | 9.01 | 19.01 | 19.01 | 19.01 |
+
+The skew of about 0.2 ns at the two rc crossings is the MIM corner of Ccc against the bench's
+fixed sensor capacitors. WAKE reads 9.01 us at ff_low_vdd, one period early. The same deck
+reads 19.01 us with reltol 1e-5, and also with a 1 ns maximum step, so the early count comes
+from the transient's tolerance and not from the circuit. In the failing run a node of the
+counter's master latch jumps from 0 V to VDD within one time step while its clock is steady.
+
+### Channel
+
+These runs are on the current circuit, one crossing at a time with `signoff sim
+build/crossings/crossings.toml channel --corner CROSSING`. Memory is the first sample after a
+full-scale reversal against a settled sample at the same dC, in each direction, and the settling
+times are judged against a settled sample at the same point of its period (the channel bench).
+The sensitivity at the two rc crossings moves with the MIM corner, as at slow_cap and fast_cap.
+
+| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
+|---|---|---|---|---|---|---|
+| memory_mv | <= 0.36 | 1.2102 | 1.3456 | stopped | 0.0310 | 0.0087 |
+| memory_up_mv | | 1.2102 | 1.3456 | stopped | 0.0310 | 0.0087 |
+| memory_down_mv | | 0.4212 | 0.4798 | stopped | 0.0288 | 0.0037 |
+| settling_us, CAP-CAN | <= 3 | not settled | not settled | stopped | 0.81 | 0.76 |
+| settling_us, output | <= 3 | not settled | not settled | stopped | 0.87 | 0.83 |
+| hold_step_mv | | -0.0090 | -0.0266 | stopped | -0.0006 | -0.0563 |
+| sensitivity_mv_ff | | 5.943 | 5.935 | stopped | 6.477 | 5.593 |
+| error_pct_fs | | 1.52 | 1.72 | stopped | 8.07 | 6.82 |
+| sensitivity_cp2_mv_ff | | 5.915 | 5.903 | stopped | 6.510 | 5.558 |
+| cp_shift_pct | | -0.31 | -0.35 | stopped | 0.52 | -0.64 |
+| i_active_ua | | 289 | 312 | stopped | 194 | 305 |
+| cm_excursion_mv | | 0.1 | 0.1 | stopped | 19.1 | 17.6 |
+| cm_edge_peak_mv | | 19.1 | 20.6 | stopped | 26.5 | 18.6 |
+| edge_vds_min_mv | | 296 | 187 | stopped | 279 | 214 |
+
+## Misses
+
+- At ss_hot and ff_low_vdd (1.08 V and 85 C, with ss and with ff devices) memory reads 1.21 and
+  1.35 mV after the rise to +60 fF and 0.42 and 0.48 mV after the fall to -60 fF, against
+  0.36 mV. No settling figure is printed there, because CAP-CAN and the output are both still
+  1.2 to 1.4 mV off the settled sample at the end of P2. At a constant dC the held sample moves
+  by a factor of about 0.65 from each period to the next (at ss_hot, +60 fF reads 355.75,
+  355.25, 354.91, 354.68 and 354.54 mV), and the change of CAP-CAN moves with it, so the slow term
+  is in the charge amplifier's transfer and not in the S&H or the reset window. The five corners
+  of the specification do not combine 1.08 V with 85 C, and at slow, fast, slow_cap and
+  fast_cap memory is below 0.015 mV (channel bench, extracted core).
+- At ff_cold the channel's transient stopped with "timestep too small" at 6.42 us, 14 ns
+  before the first fall of RS, so that crossing has no channel figures.
+
 ## Where margins are thin
 
-Every figure meets its limit at every crossing. The thin ones:
-
-- RS is 0.972 us wide at ff 1.32 V 85 C with res and cap wcs, against its 1 us ceiling, and
-  0.543 us at ss 1.08 V -40 C with res and cap bcs, against 0.5 us. The RC ramp tracks the rppd
-  and MIM corners, which these two crossings push the same way.
-- At ff_cold PSTB leads the P1 group by 10.25 ns against 10 ns, and P2 rises 5.44 ns after P1
+- RS is 1.88 us wide at ff 1.32 V 85 C with res and cap wcs, against its 2 us ceiling, and
+  1.04 us at ss 1.08 V -40 C with res and cap bcs, against 1 us. The RC ramp tracks the rppd
+  and MIM corners, which these two crossings push the same way. The transfer still has 3.05 us
+  there.
+- At ff_cold PSTB leads the P1 group by 10.25 ns against 10 ns, and P2 rises 5.45 ns after P1
   falls against 5 ns.
-- The CA autozero loop has 63.1 deg at ss_cold_rc_bcs, where the low rppd value moves the
+- The CA autozero loop had 63.1 deg at ss_cold_rc_bcs, where the low rppd value moves the
   zero of the load resistor up.
-
-An earlier run, on the Schmitt ramp detectors that clkgen had before (doc/failures.md, entry
-43), stopped the self-test at ss_hot and ss_cold_rc_bcs and the clock bench at ss_hot with
-"timestep too small", and once counted the wake-up a period late at ff_low_vdd with 50 ns
-steps. None of that recurred on the current clkgen with the 10 ns maximum step.

@@ -70,16 +70,16 @@ with.
 
 Apply the supplies and references, hold PD high until they are stable, then release PD and run
 CLK. Every CLK period gives you one sample. The phases that the clock generator makes from CLK
-are shown below for one period, with the delays that the clock bench measured at tt in the
-whole run named under the electrical characteristics (schematic).
+are shown below for one period, with the delays that the clock bench measured at tt
+(`signoff sim signoff/flacap.toml clock --corner tt`, schematic).
 
 ```
 CLK   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________/‾‾‾‾‾‾‾‾‾
 P1    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________/‾‾‾‾‾‾‾‾  hold, autozero
-P2    ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  transfer
-P2E   ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________  S&H input on CAP/CAN
-RS    ____________________/‾‾‾‾‾‾‾\___________________________________  S&H takes the reset level
-PEX   ____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  EX at VREF
+P2    ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  transfer, S&H input on CAP/CAN
+P2E   ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________  Cs on the S&H's virtual ground
+RS    ____________________/‾‾‾‾‾‾‾‾‾‾‾\_______________________________  S&H takes the reset level
+PEX   ________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________  EX at VREF
 OUT   ====valid====><======== settling ======================><==valid===
 ```
 
@@ -87,30 +87,31 @@ OUT   ====valid====><======== settling ======================><==valid===
 |---|---|
 | PSTB rises (comparator strobe, self-test only) | 0 ns after CLK falls |
 | P1E falls, then P1 (autozero opens) | 16 ns, 18 ns |
-| P2 and RS rise | 26 ns |
-| P2E rises (S&H input switches close) | 0.22 us |
-| RS falls (reset level sampled) | 0.75 us |
-| PEX rises (EX to VREF, charge transfer) | 0.79 us |
-| P2E falls (sample taken) | 2 ns after CLK rises |
-| P2 and PEX fall | 5 ns |
+| P2 and RS rise (S&H input switches close) | 26 ns |
+| P2E rises (Cs joins the S&H's virtual ground) | 0.22 us |
+| RS falls (reset level sampled) | 1.42 us |
+| PEX rises (EX to VREF, charge transfer) | 1.46 us |
+| P2E falls (sample taken on Cfb) | 2 ns after CLK rises |
+| P2 and PEX fall (input switches open on a floating plate) | 5 ns |
 | P1 rises (hold) | 13 ns |
 
 The sample is held through the whole of P1, so you read OUTP - OUTN while CLK is high,
 about 5 us a sample. A sample reflects the sensor's capacitance during the preceding low half
-of CLK. The output settles to 0.36 mV (0.1 % of full scale) within 1.6 us of PEX at the
-slowest corner, so the held sample is complete with wide margin.
+of CLK. After a full-scale step the output settles to within 0.36 mV (0.1 % of full scale) of
+its steady value within @SETTLE@ us of PEX at the slowest corner, and the transfer has at least
+3.0 us before P2E falls, so the held sample is complete with wide margin.
 
 The plots on this page are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the
 whole run named under the electrical characteristics, unless a caption names another run.
 The figure below shows the held output against dC at three corners (channel bench, schematic
 with the extracted core), with the model's sweep at tt, and the error against 6 mV/fF in % of
-full scale. The model's line sits 0.5 % FS high because it carries the channel's 1.9 mV output
-at dC = 0.
+full scale.
 
 ![transfer curve](datasheet_transfer.png)
 
-The settling of CAP - CAN and of the output after PEX rises, in the +60 fF sample at tt
-(channel bench, schematic with the extracted core), with the 0.36 mV band dashed:
+The settling of CAP - CAN and of the output after PEX rises, in the first +60 fF sample after
+five at -60 fF, at tt (channel bench, schematic with the extracted core), with the 0.36 mV band
+dashed:
 
 ![settling](datasheet_settling.png)
 
@@ -278,8 +279,9 @@ in the whole run).
   need, and the MIM capacitor tolerance moves the sensitivity from 5.60 mV/fF
   (+10 %) to 6.49 mV/fF (-10 %), because Cf is on chip and the sensor is not.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-- The sample-to-sample memory after a full-scale reversal is 0.40 mV at the slow corner with
-  the MIM capacitors at +10 %, above the 0.36 mV that the channel is designed for.
+- At 1.08 V and 85 C (outside the five corners, run as corner crossings) a held sample at a
+  constant input drifts over several samples after a full-scale step, by @DRIFT@ in all,
+  against the 0.36 mV that the channel is designed for (doc/crossings.md).
 - The sensitivity moves by less than 0.1 % when the parasitic capacitance on each sense node
   grows from 1 to 2 pF (channel bench, tt, slow and fast in the whole run). Larger parasitics
   were not simulated.

@@ -44,12 +44,81 @@ Every capacitor of the array is a whole number of one cap_cmim unit, so each rat
 of whole units: per side, Cf is 15 units (SP to FBP), Ccc 50 units (SP to EXB) and Ct 2 units
 (SP to TP). Top plates are on the sense nodes and bottom plates on the driven nodes. The unit is
 drawn at 2.50 um, which is 9.78 fF on the schematic and 10 fF in the extraction, because its own
-top-plate metal adds about 0.23 fF to its bottom plate. `layout/ca_core.tcl` places the units
-common-centroid inside a ring of shorted dummies tied to VSS, and each unit rises to a
-TopMetal2 strip through its own TopVia2: a TopMetal1 strip over the bottom plates' margins added
-0.37 fF to every unit. The input pair, mirrors and cascodes are placed A B B A. SP and SN are
-ports apart from the OTA gates VIP and VIN, and VCMFB apart from VCTL, so that the level above
-joins them and a loop bench can open the loops there.
+top-plate metal adds about 0.23 fF to its bottom plate. SP and SN are ports apart from the OTA
+gates VIP and VIN, and VCMFB apart from VCTL, so that the level above joins them and a loop bench
+can open the loops there.
+
+### Floorplan
+
+`layout/ca_core.tcl` places one row of devices. From the far end it holds the CMFB's capacitors
+and switches, the OTA's boost capacitors, and the OTA from its boost devices to the input pair,
+which comes last, about 20 um from the array's dummy ring. The matched pairs are split into
+halves placed A B B A, and the tail sits between the halves of the input pair. Above the row,
+each net has one Metal4 track, reached by a Metal3 column from every pin, and the tracks are
+grouped by function. From the row upward they are:
+
+| group | tracks |
+|---|---|
+| clocks | P1, P2, WAKE and the CMFB's local phases |
+| CMFB capacitor nodes | both plates of Ca and Cb |
+| shield | VSS, which also takes every VSS pin |
+| bias | VCM, VCMFB, VBN, VBNC, VBP, VBPC, VCTL |
+| quiet line | VDD |
+| OTA inner nodes | boost gates, sink drains, fold nodes, cascode sources and tail |
+| shield | VSS |
+| outputs | CAP, CAN |
+| shield | VSS |
+| sense pair | VIN and SN, five VSS shields, VIP and SP, one more VSS shield |
+
+The clock tracks span only the CMFB, at the far end of the row from the input pair. Every VSS
+shield is tied to the first one by a strap past the row.
+
+### Sense nodes
+
+Each sense node shares its track with its OTA gate. The gate's part covers the input pair and
+stops 0.6 um short of the sense node's part, which runs on towards the array, and the level
+above joins the two across that gap. The two tracks of the pair have the same length and a
+VSS shield on both sides. Past the row, each sense track rises through a via stack to a TopMetal2
+route that reaches its bus over the ring row, SP from above and SN from below. The array is
+centred on the pair, so the two routes are mirror images about its centre line and have the
+same length. Two VSS frames on TopMetal2 enclose them, tied to the ring and to the middle
+channel shield.
+
+### Capacitor array
+
+The 12 x 12 units sit inside a ring of shorted dummies tied to VSS. Their columns run
+P N P N N N P P P N P N, so that the centroid of either side is the array's centre and a half
+turn maps every P column onto an N column. The P units are dealt from the centre outward, each
+to the free site nearest the centre weighed against how far it moves its net's centroid, and
+the N side is the P side turned by half a turn. The Cf units of the two sides then share their
+centroid within 0.5 um, and the Ccc units within 1.2 um. The five outermost sites of each side
+hold dummy units with both plates on VSS, as the ring does.
+
+Under each row of plates are up to seven Metal4 bottom-plate tracks (FBP, VSS, TP, EXB, TN,
+VSS, FBN), an order that reads the same from either end with P and N exchanged. A track runs
+the whole row wherever its net or its partner has a unit, so the half turn maps the metal of
+one side onto that of the other and each unit sees the same surroundings as its image. Each
+unit rises to a TopMetal2 strip on its column through its own TopVia2, because a TopMetal1
+strip over the bottom plates' margins added 0.37 fF to every unit.
+
+### Balance on the extracted core
+
+The wiring couplings of the C-extracted netlist (`signoff extract signoff/core.toml ca_core`),
+on top of the units themselves, are:
+
+| coupling | P side (fF) | N side (fF) | P minus N (fF) |
+|---|---|---|---|
+| sense node to EXB (Ccc) | 12.195 | 12.186 | +0.009 |
+| sense node to its own feedback plate (Cf) | 3.497 | 3.486 | +0.012 |
+| sense node to its own test plate (Ct) | 0.538 | 0.536 | +0.001 |
+| sense node to the other side's feedback plate | 0.341 | 0.334 | +0.007 |
+| OTA gate to either output | 0.000 | 0.000 | 0 |
+
+The Ccc difference is 0.05 mV at the output (VREF dC / Cf). With the sensor at dC = 0 and no
+mismatch, the channel holds -0.05 mV at tt (offset deck run once without mismatch, extracted
+core). The core has 1998 fF of extracted wiring, and its charge-transfer loop has 91.6 deg
+of phase margin at tt, 91.1 deg at slow and 90.7 deg at fast (core bench,
+`signoff run signoff/core.toml`).
 
 ## Common-mode feedback
 
@@ -61,6 +130,81 @@ settles at VCM when VCMFB equals VBN. The normal refresh ratio is 1/2 a period.
 While WAKE is high, the sense caps are charged straight across VCM and VBN in every P2 while Cb
 alone senses, and in P1 the fresh Ca senses again while Cb is recharged. Each cap that senses
 has just been set, so the common mode is right from the first P2 after power-down.
+
+## Correlated double sampler
+
+The S&H samples the charge amplifier's reset level and holds only the change that the charge
+transfer makes, so the CA's autozero residue, kT/C and flicker noise drop out. Each side has an
+input capacitor Cs and a feedback capacitor Cfb of four 250 fF cap_cmim units (Cs/Cfb = 1), and
+the block has its own OTA and CMFB with 5 pF of compensation on each output. The input is
+crossed (CAN drives the P side), so OUTP - OUTN follows CAP - CAN.
+
+| phase | what the S&H does |
+|---|---|
+| P1 | Cfb holds the sample, and both plates of each Cs sit at VCM, so Cs enters the next period empty |
+| P2 and RS rise | the input switches put the bottom plate of Cs on CAP/CAN, and RS ties each virtual ground to its output, which resets Cfb and autozeroes the OTA |
+| P2E rises, 0.15 to 0.25 us later | the virtual-ground switches join the top plate of Cs to the virtual ground |
+| RS falls, 1.0 to 2.0 us after P2 | the reset level is left on Cs |
+| PEX rises | the output follows the change of CAP - CAN |
+| P2E falls | the virtual-ground switches open and the sample is held on Cfb |
+| P2 falls, 1.8 to 3.7 ns later | the input switches open on a floating plate |
+
+The virtual-ground switches close late and open first. At the start of RS the virtual ground
+moves by most of the last held sample while Cfb is reset. If Cs were on it then, that move would
+reach the CA through Cs while the CA settles its reset level, and part of it would stay in the
+next sample. At the end of P2 the channel charge of the input switches depends on the signal,
+so it must land on a floating plate and not on Cfb. The virtual-ground switches give up their
+charge at the virtual ground, which does not move with the signal, so it adds only an offset.
+
+Every switch is sized for VCM (0.54 V) at ss, 1.08 V and -40 C, where both devices of a
+transmission gate are near threshold. A narrow device also has a higher threshold in the kit's
+models, so the on-resistance falls faster than 1/W: 167 kohm at 1 um, 61 kohm at 2 um and
+21 kohm at 4 um (NMOS and PMOS of equal width). The resistances below come from an
+operating-point run of each gate with 1 mV across it, on the slow corner's models, supply and
+temperature.
+
+| switch | phase | W, NMOS and PMOS | on-resistance | sets |
+|---|---|---|---|---|
+| input, CAP/CAN to Cs | P2 | 4 and 8 um | 17.8 kohm at VCM, 1.0 kohm at 0.36 V, 1.4 kohm at 0.72 V | the transfer, in series with Cs |
+| virtual ground to Cs | P2E | 4 and 4 um | 20.8 kohm | the transfer, in series with Cs |
+| reset, output to virtual ground | RS | 4 and 4 um | 20.8 kohm | the reset of Cfb, 21 ns with its 1 pF |
+| both plates of Cs to VCM | P1 | 1 and 1 um | 167 kohm | the emptying of Cs, 0.33 us through two gates, 15 time constants in P1 |
+
+The charge of the reset switch lands on the virtual ground when RS falls. It is common mode to
+first order, and its PMOS of equal width cancels part of it. The output still carries a tail
+of the last sample after the wider reset switch, 1.4 mV 0.25 us into RS at slow_cap, which
+decays with about 0.18 us. An RS of 1.0 to 2.0 us leaves about 20 uV of it at the shortest
+window (1.04 us, ss, 1.08 V and -40 C with res and cap bcs). The transfer then still has at
+least 3.0 us before P2E falls, against 1.1 us of settling at slow_cap.
+
+## Clock generator
+
+The clock generator makes every phase from CLK with static gates. P1 and P2 do not overlap,
+and each has an early partner that falls first (P1E, P2E). PD forces the P1 state. RS and the
+late rise of P2E are timed by two rppd ramps that start when P2 rises, 410 kohm into 4 pF for
+RS and 210 kohm into 1 pF for P2E. An rppd ramp tracks the MIM corner far better than a
+current-starved stage on the bias block, whose current moves 2.4 times over the corners.
+
+Each ramp is read by one PMOS-heavy inverter of single devices with 20 fF on its output. Its
+trip follows VDD - |Vtp|, which partly offsets the rppd corners. Two minimum inverters square
+the RS detector's slow edge before it reaches a stacked gate. PEX rises about 40 ns after RS
+falls, through two long-L delay stages, and P1 rises only after PEX has fallen.
+
+WAKE is high for two CLK periods after PD falls. A 2-bit saturating counter counts the rising
+edges of P1 and is cleared by PD. Its flip-flops have a delay of about 2.6 ns from master to
+slave, a hold margin for the moment at each clock edge when both latches conduct.
+
+The table gives the edges from the clock bench (`signoff sim signoff/flacap.toml clock
+--corner C`, schematic) at tt and their spread over the five corners and the five crossings.
+
+| edge | tt | least to most |
+|---|---|---|
+| P2 rises after P1 falls | 7.7 ns | 5.4 to 11.2 ns |
+| P2E rises after P2 | 0.19 us | 0.15 to 0.25 us |
+| RS falls after P2 rises | 1.40 us | 1.04 to 1.88 us |
+| PEX rises after RS falls | 39 ns | 27 to 57 ns |
+| P2E falls before P2 | 2.6 ns | 1.8 to 3.7 ns |
+| PEX rise to P2E fall (the transfer) | 3.54 us | 3.05 to 3.90 us |
 
 ## Window comparator
 
@@ -86,27 +230,49 @@ bridges read the analog inputs at VDD/2 (one threshold, so a slow clock edge giv
 dac bridges give the outputs, and a kit standard-cell buffer (sg13g2_buf_1) behind each one
 drives the analog net with transistors. Build the .vvp first (`make rtl`).
 
+The benches in which RST_N stays low (channel, offset, wake-up and the model bench's channel
+run) include benches/seq_reset.inc in place of spice/seq.spice. It holds the same buffers
+behind a kit tie-low cell, which is what the sequencer's outputs are in reset. The
+co-simulation's events doubled the timepoints at every CLK edge even while the sequencer sat in
+reset (offset bench at tt: 9461 timepoints with the co-simulation against 5957 without, and the
+held sample the same within 0.1 uV), so only the self-test bench, where the logic acts, runs it.
+
 ## Channel model
 
-`model/flacap.sv` computes each held sample as the charge amplifier's ideal output
-VREF dC / Cf, divided by 1 + 1/(A beta) with beta = Cf / (Cf + Csense), then the S&H's
-Cs/Cfb divided by its own 1 + 1/(A beta). Each A falls with the output swing as a quartic fit,
-which is where the model's nonlinearity comes from. The sample is what has settled, with the
-fitted time constant, between PEX and the end of P2; the offset is the extracted channel's
-systematic output at dC = 0. After PD falls the samples are not valid until the bias has
-started and WAKE has run for its two periods. Each noise term of the noise bench is added as
-an independent Gaussian draw per sample from its own fixed seed, so the model's spectrum is
-white, and noise below 10 kHz (the noise bench's lower limit) is not in it.
+`model/flacap.sv` computes each held sample from the charge that EX, EXB and the test lines put
+on each sense node at PEX, side by side. Each node holds the sensor's half (C0 +/- dC/2), its
+parasitic Cp, and the extracted core's Cf, Ccc, Ct and the rest of the node (OTA gate, switches,
+wiring), each as a mean and a P-less-N difference. The loop holds only the difference of the two
+nodes, so the common-mode charge (C0 - Ccc) VREF lifts both nodes by its share of their
+capacitance, and the sensor sees that much less excitation. At C0 = Ccc this charge is zero; at
+450 fF it raises the sensitivity by 50/2150 and at 550 fF lowers it by 50/2250. Unequal sides
+turn part of it into offset, and the Ccc difference alone gives VREF (Ccc_N - Ccc_P)/Cf at
+dC = 0. The charge amplifier's output then divides by 1 + 1/(A beta), and the S&H scales it by
+Cs/Cfb with its own 1 + 1/(A beta). Each A falls with the output swing as a quartic fit, which
+is where the model's nonlinearity comes from. The sample is what has settled, with the fitted
+time constant, between PEX and the end of P2. After PD falls the samples are not valid until
+the bias has started and WAKE has run for its periods. Each noise term of the noise bench is
+added as an independent Gaussian draw per sample from its own fixed seed, so the model's
+spectrum is white, and noise below 10 kHz (the noise bench's lower limit) is not in it.
+`flacap_model_top` takes the same parameters and passes them on, so one parameter file sets
+the part with its sequencer as it sets the channel alone.
 
-The model bench (`scripts/model_bench.py`) fills every parameter from its own runs at the
-corner (`benches/model/`). Block runs give the capacitances (1 kHz AC currents into sources
-that hold every plate at its P2 level), the gains (DC runs of each OTA in its own feedback
-network), the bias start-up (a PD release) and the noise terms (the noise deck). The bench's
-short transistor run of the whole channel (dC of -60, 0 and +60 fF) gives the rest: the
-settling time constant from the output's step after PEX, the PEX delay, the WAKE periods and
-the offset (the held sample at dC = 0). The model's sensitivity is held to the slope of that
-same run. The offset adds the same amount to every sample and the settling residue at the end
-of P2 is below 1e-7 of the step, so neither of these parameters moves the compared slope.
+The model bench (`scripts/model_bench.py`) fills every parameter from block runs of its own at
+the corner (`benches/model/`), and the parameter file that it writes names the run of each.
+
+| parameters | run |
+|---|---|
+| Cf, Ccc, Ct and the rest of each sense node, per side; Cs, Cfb and Cin of the S&H | caps deck: 1 kHz AC currents into sources that hold every plate at its P2 level |
+| OTA gain against swing, charge amplifier and S&H | gain deck: DC runs of each OTA in its own feedback network |
+| settling time constant, PEX delay, WAKE periods | settling deck: bias, clkgen, drv, charge amplifier, S&H and window comparator, one transfer at +60 fF after two short wake periods |
+| bias start-up | startup deck: a PD release |
+| noise terms | noise deck; the S&H autozero term is its virtual-ground noise at the end of RS times the caps deck's (Cs + Cfb + Cin)/Cfb |
+| C0, Cp | the channel run's bench sensor |
+
+The bench's short transistor run of the whole channel (the first two samples after WAKE, at
+dC = -60 and +60 fF, with the sequencer held in reset) gives only the slope that the model is
+held to. The model's chord through the same two points is compared with it, and its best-line
+sensitivity over a 121-point sweep is the model's own figure.
 
 ## Sequencer layout
 

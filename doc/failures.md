@@ -302,3 +302,50 @@ block bench kept outside the repository while the block was designed, named as s
 60. With CLK low through the supply ramp the model bench's channel run stopped at slow with
     "timestep too small" at 0.31 us (node vdd). Fix: CLK ramps with the supply and falls at
     0.55 us, while PD still holds the P1 state.
+
+## The reset window and the S&H's switches (spice/clkgen.spice, spice/sh.spice)
+61. Memory after a full-scale reversal, attempt 4 (met): with RS at 0.54 to 0.97 us the S&H's
+    reset left 0.40 mV at slow_cap (entry 47). Fix: the RS ramp's rppd at 780 um (about 410
+    kohm into 4 pF) gives RS 1.04 to 1.88 us over the five corners and the crossings (clock
+    bench), and the S&H now has bottom-plate order with every switch resized (entry 62). Memory
+    then read 0.003 to 0.031 mV at the corners and crossings that completed (channel bench,
+    extracted core).
+62. The S&H's switch comments gave about 3 kohm, where the devices read 122 to 308 kohm at VCM at
+    ss, 1.08 V and -40 C (an operating-point run of each gate with 1 mV across it). Fix: input
+    switches 4/8 um (17.8 kohm at VCM), virtual-ground and reset switches 4/4 um (20.8 kohm),
+    emptying switches 1/1 um (167 kohm), each figure beside its device. A single 32 um PMOS
+    read 10 kohm at 0.72 V where 16 um read 0.8 kohm, so no single device is wider than 16 um.
+63. The clock bench counted WAKE wrong at two crossings after 2 um more switch gate on P1: 4.0 us
+    at ff_low_vdd and 29 us at ff_hot_rc_wcs against 19.01 us. Cause: a latch node of the
+    counter jumped from 0 V to VDD within one time step while its clock was steady, a numerical
+    event (with reltol 1e-5, or a 1 ns maximum step, the same deck reads 19.01 us). A 2.6 ns
+    master-to-slave delay and a buffer on the counter's clock moved the miscount but did not
+    remove it. See entry 66 for the simulator option that was then tried.
+64. The channel bench stopped with "timestep too small" (trouble with node vdd) about 10 ns
+    before an RS fall: at tt at 46.4, 106.4, 116.4 and 136.4 us in runs that differed in clkgen
+    or in the extracted core, at ff_cold at 6.42 us, and in one of 30 mismatch samples of the
+    offset bench at 6.43 us. Each stop repeats for the same deck. Squaring the RS detector's
+    edge with two inverters before the stacked gates did not cure it. See entry 66.
+65. CAP - CAN's reset level carries 0.1 to 0.5 mV of the last samples, which decays by about
+    0.65 a period; judged absolutely, CAP - CAN's settling would have read 0.48 mV over the band
+    at ss_cold_rc_bcs. The S&H subtracts that level, so the channel bench judges CAP - CAN's
+    change from 20 ns before PEX, and the output against its settled sample.
+
+## The CI budget, third attempt (.ci/run, benches/)
+66. The stops of entry 64 and the miscount of entry 63 are numerical: tighter tolerances (trtol
+    5, vntol 1e-7 or chgtol 1e-15) and a 5 ns maximum step each removed the offset sample's
+    stop, at 40 to 80 % more CPU time. A shunt capacitance of 0.1 fF from every node to ground
+    (ngspice's cshunt option) removed it at no cost, and moved the offset bench's output at
+    dC = 0 by 3.2 uV at tt (0.001 % of full scale). Kept in [spice] options.
+67. The whole CI run needed about 11,700 CPU-seconds, against 8000 (a 2-core machine's 70
+    minutes). Measured at tt on the offset bench (25 us): 125 CPU-s with the sequencer's
+    co-simulation, 91 s with the sequencer held in reset by a tie-low cell (the held sample the
+    same within 0.1 uV), because the co-simulation doubles the timepoints at every CLK edge.
+    Kept in every bench that holds RST_N low. Reading the offset in the first sample's hold
+    (10.4 us instead of 25 us) agrees within 12 uV over four mismatch samples at tt and halves
+    the run. The wake-up bench powers down for 20 us instead of 50 and reads the same 14.9 us.
+    Tried and not kept: a 50 ns maximum step (17 % fewer CPU-seconds on the offset bench at tt,
+    slow and fast, but a stop at 0.39 us in the supply ramp at slow once clkgen had changed),
+    method=trap (stops at slow and fast), trtol 14 and itl4 40 (stops at tt). The channel
+    bench grew from 95 to 185 us to judge memory both ways after five settled samples, which
+    took back what the rest saved.
