@@ -90,8 +90,7 @@ as ``make test`` starts it, and a single-bench run is
      - In P1 each Cs is taken off the virtual ground and both plates go to VCM.
      - channel bench: memory_mv after a -60 to +60 fF reversal, a project row (max 0.36 mV,
        every corner).
-     - Fixed at tt, slow, fast and fast_cap (0.05, 0.27, 0.02, 0.03 mV, extracted core). At
-       slow_cap 0.40 mV remains from the S&H's reset within RS (case C9), pending.
+     - Fixed. Taken both ways after five settled samples since E3: @D1@
    * - C1
      - The EX and EXB edges did not cross together, so each PEX edge put a ~130 mV
        common-mode spike on the sense nodes at tt.
@@ -138,28 +137,150 @@ as ``make test`` starts it, and a single-bench run is
      - minor
      - Transients from the unpowered part, fewer saved nodes.
      - the CI run time, printed at its end.
-     - Open (signoff/pending). 2344 s on a clean clone of c95246d, with the model, sequencer
-       and flow benches added; the spec group is bound by CPU (doc/failures.md, entry 52).
+     - Superseded by E14.
    * - C7
      - Transients stopped with "timestep too small" at clkgen's ramp detectors: at the slow
        corner a stage on a slow ramp has both sides off, and a floating node crosses VDD.
      - major
      - One PMOS-heavy inverter of single devices with 20 fF on its output, and a 10 ns
-       maximum step on the transients.
-     - every transient bench at every corner.
-     - Fixed in single runs of the channel at the five corners; the whole run covers the rest.
+       maximum step on the transients. After RS was widened (E1) the stops came back at the RS
+       detector's trip and in the supply ramp. Their cause: a Newton step of the kit's MOS model,
+       which limits none, reached a bias far outside the supplies and left a NaN. Fix: 1 fF from
+       every node to ground (ngspice's cshunt), and the bench stand-in of the sequencer in reset
+       without the tie-low cell whose nodes floated in the ramp (doc/failures.md, entry 69).
+     - every transient bench at every corner; mismatch runs of the offset deck at ff, 1.32 V,
+       -40 C and at ss, 1.08 V, -40 C (30 each).
+     - @C7@
    * - C8
      - On the extracted core each unit's top-plate metal added 0.37 fF, 5.5 fF on Cf: 5.85
        mV/fF at tt.
      - major
      - Units rise to TopMetal2 through their own vias, drawn at 2.50 um so each is 10 fF.
      - channel bench on the extracted core; ``signoff run signoff/core.toml``.
-     - Fixed. 6.009 mV/fF at tt. A 0.31 fF Ccc imbalance remains from the column pattern
-       (1.9 mV at dC = 0), inside the offset row.
+     - Fixed. The 0.31 fF Ccc imbalance that the column pattern left (1.9 mV at dC = 0) is
+       removed by the redrawn core (E13).
    * - C9
      - At the slow corners the S&H's reset in RS does not settle, so the held sample keeps a
        trace of the one before.
      - minor
-     - None kept: wider switches trade one residual against the other.
+     - RS 1.0 to 2.0 us with the S&H's switches resized and in bottom-plate order (E1, E5, E6).
      - channel bench: memory_mv.
-     - Open at slow_cap (0.40 mV, attempts 3 of 3, signoff/pending).
+     - Fixed by E1: @C9@
+   * - E1
+     - Memory was worse where the RC ramp that times RS is fast but the S&H's switches are slow
+       (ss, 1.08 V, -40 C with res and cap at bcs) than at slow_cap, because Cfb's reset through
+       the RS gate at VCM settles with about 0.18 us and RS was 0.54 to 0.97 us.
+     - major
+     - RS is 1.0 to 2.0 us over the five corners and the crossings, and every S&H switch is
+       wider (E6). The project's reset_window row follows the new window.
+     - clock bench: rs_width_us (reset_window, 1.0 to 2.0 us), rs_pex_gap_ns; channel bench:
+       memory_mv at the five corners and, in ``make crossings``, at the five crossings.
+     - @E1@
+   * - E2
+     - The settling figure was judged against the output 20 ns before the end of the same P2,
+       so an error lasting to the end of P2 (memory) could not show.
+     - major
+     - Settling is judged in the first sample after a full-scale reversal, in each direction,
+       against a later sample at the same input at the same point of its period.
+     - channel bench: settling_us (CA output and S&H output, both directions).
+     - @E2@
+   * - E3
+     - memory_mv was one reversal taken in the wake-up tail, so the wake-up's residue added to
+       it.
+     - major
+     - Both directions, each after five samples at the previous value, at Cp = 1 pF; the worse
+       is printed as memory_mv.
+     - channel bench: memory_up_mv, memory_down_mv, memory_mv (own row, every corner).
+     - @E3@
+   * - E4
+     - The loops bench printed nothing for a loop whose measure failed (for example positive
+       feedback), so the stability rows were judged on the others.
+     - major
+     - Each loop prints its margin or -180 deg with a note, and the bench prints the count of
+       measured and unmeasured loops.
+     - loops bench: pm_deg, pm_cm_deg, loops_unmeasured (own row loops_measured, max 0).
+     - @E4@
+   * - E5
+     - The S&H opened its input switch before the switch that joins Cs to the virtual ground,
+       so the input switch's signal-dependent charge landed on Cfb.
+     - major
+     - Bottom-plate order: the virtual-ground switches are on P2E (close late, open first) and
+       the input switches on P2.
+     - clock bench: the P2E and P2 edges; channel bench: hold_step_mv.
+     - @E5@
+   * - E6
+     - The S&H's switch comments gave ~3 kohm where the devices reach hundreds of kohm at ss,
+       1.08 V, -40 C.
+     - minor
+     - Every S&H switch sized for VCM at that corner, its on-resistance there stated beside it.
+     - an operating-point run of each gate at ss, 1.08 V, -40 C (doc/design.md, the S&H).
+     - @E6@
+   * - E7
+     - The model took its offset, settling time constant, PEX delay and WAKE periods from the
+       channel run whose slope it is held to.
+     - major
+     - Each comes from a block run of its own at the same corner; the channel run gives the
+       compared slope and nothing else.
+     - model bench (scripts/model_bench.py): model_agreement at tt, slow and fast.
+     - @E7@
+   * - E8
+     - CT_FF was typed in, flacap_model_top passed no parameters to flacap_model, and the noise
+       bench typed in (Cs + Cfb + Cin)/Cfb.
+     - major
+     - Ct and the S&H's Cin are measured, every parameter is forwarded through
+       flacap_model_top, and the factor is computed from measured capacitances. The model also
+       carries the sensor's rest capacitance.
+     - model bench; tests/test_model_bench.py; ``make rest-capacitance``.
+     - @E8@
+   * - E9
+     - evaluate() had no test, so a dropped x100 or a swapped Cs/Cfb passed every test.
+     - major
+     - Known-answer tests on synthetic logs with unequal Cs and Cfb and both signs of the
+       error, and nonlinearity bows of both signs.
+     - tests/test_model_bench.py.
+     - @E9@
+   * - E10
+     - The datasheet gave corner spreads without the specification's limits, left out the
+       interface, and had the reset and power-down statements wrong or repeated.
+     - major
+     - A limit column beside each figure, an interface table (output valid window, ST and
+       RST_N pulse widths, VREF and VCM load, logic levels), the self-test procedure corrected,
+       the power-down current stated once.
+     - tests/test_datasheet_table.py; ``make datasheet``.
+     - @E10@
+   * - E11
+     - The reset test did not count a shortfall of runs, its unknown-ST case passed only
+       because X reads as false, and the model bench's test skipped when Icarus was missing.
+     - minor
+     - The reset test counts and checks each run, the unknown-ST case is checked on its
+       outputs, and a missing Icarus fails the test.
+     - sequencer bench (tb/sequencer_reset_tb.sv); tests/test_model_bench.py.
+     - @E11@
+   * - E12
+     - flow/routes.tcl counted only nets with no wire, so a net routed to some of its pins
+       passed.
+     - minor
+     - Nets with any unconnected pin are counted.
+     - flow bench: route_violations; tests/test_flow_figures.py.
+     - @E12@
+   * - E13
+     - The input pair sat about 300 um from the array, SP and SN ran outside the drawn core,
+       the trunks were in alphabetical order with no shields, ten array sites had no MIM, and
+       the array left a 0.31 fF Ccc imbalance (1.9 mV at dC = 0).
+     - major
+     - The core redrawn: the input pair against the array, SP and SN inside it as a matched
+       pair between VSS shields, tracks grouped by function with shields, dummy units in the
+       empty sites, and a half-turn array.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, core_stability, fault cf_unit_on_exb);
+       offset bench once without mismatch at tt.
+     - @E13@
+   * - E14
+     - CI took 11,700 CPU-seconds, about 100 of a 2-core machine's 120 minutes, with the
+       modulator still to come.
+     - major
+     - Benches that hold RST_N low replace the sequencer's co-simulation by its kit output
+       buffers with their inputs on VSS; the offset bench reads its sample early in the hold; the wake-up
+       bench powers down for 20 us instead of 50; the self-test ends at 91 us. .ci/run prints
+       each bench's CPU-seconds and the whole run's.
+     - .ci/run (scripts/cpu_report.py, tests/test_cpu_report.py).
+     - @E14@

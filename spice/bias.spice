@@ -12,7 +12,7 @@ xmp2 VBN VBP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 * VBPC: self-cascode replica of the OTA's PMOS source + cascode at I0/2
 xmnc VBPC VBN VSS VSS sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; I0/2 = 2.5 uA sink
 xmpc2 VBPC VBPC pc1 VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; replica of the OTA cascode at its density (0.25 uA/um): its Vsg
-xmpc1 pc1 VBPC VDD VDD sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; triode top device: drops ~0.27 V, the drain room left to the OTA's sources
+xmpc1 pc1 VBPC VDD VDD sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; triode top device: its drop is the OTA sources' Vds, 0.12 V (slow) to 0.26 V (fast), 14 to 85 mV above their Vdsat; it leaves the output cascode saturated at 0.72 V at 1.08 V and 85 C, where L=4u left it in triode
 
 * VBNC: input-cascode gate, two NMOS diodes at I0/2 (~0.85 V at tt, 0.90 slow, 0.83 fast)
 xmpn VBNC VBP VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; I0/2 = 2.5 uA source

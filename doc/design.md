@@ -38,6 +38,15 @@ cascode gate, which holds the drain at the boost device's Vgs (0.23 V at tt, 0.2
 0.19 V at fast), above the sink's Vdsat and low enough for the 0.36 V output floor. The OTA's
 DC gain is about 80 dB at tt and 78 dB at slow and fast. In power-down every branch is off.
 
+The output swings 0.36 to 0.72 V (VCM 0.54 V and 0.18 V a side at full scale). Above 0.72 V the
+PMOS source and cascode share what is left of VDD, 0.36 V at 1.08 V. VBPC's self-cascode replica
+sets the source's Vds: its triode top device, 1.5/2 um, drops 0.12 V at slow and 0.26 V at fast,
+14 to 85 mV above the source's Vdsat, and leaves the output cascode at 0.150 V against a Vdsat of
+0.149 V at ss, 1.08 V, 85 C with the outputs held at 0.36 and 0.72 V (an operating-point run of
+the OTA and bias alone; at ff, 1.08 V, 85 C it is 18 mV short). With the top device 4 um long
+the source took 0.30 V there and the cascode fell into triode, and a held sample drifted by
+1.2 mV after a full-scale step (doc/failures.md, entry 68).
+
 ## Charge-amplifier core
 
 Every capacitor of the array is a whole number of one cap_cmim unit, so each ratio is a ratio
@@ -232,7 +241,9 @@ drives the analog net with transistors. Build the .vvp first (`make rtl`).
 
 The benches in which RST_N stays low (channel, offset, wake-up and the model bench's channel
 run) include benches/seq_reset.inc in place of spice/seq.spice. It holds the same buffers
-behind a kit tie-low cell, which is what the sequencer's outputs are in reset. The
+with their inputs on VSS, which is what the sequencer's outputs are in reset. (A kit tie-low
+cell drove them at first; its internal nodes float while the supply ramps, and the transients
+stopped there at the slow corner: doc/failures.md, entry 69.) The
 co-simulation's events doubled the timepoints at every CLK edge even while the sequencer sat in
 reset (offset bench at tt: 9461 timepoints with the co-simulation against 5957 without, and the
 held sample the same within 0.1 uV), so only the self-test bench, where the logic acts, runs it.

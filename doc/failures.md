@@ -336,7 +336,8 @@ block bench kept outside the repository while the block was designed, named as s
     5, vntol 1e-7 or chgtol 1e-15) and a 5 ns maximum step each removed the offset sample's
     stop, at 40 to 80 % more CPU time. A shunt capacitance of 0.1 fF from every node to ground
     (ngspice's cshunt option) removed it at no cost, and moved the offset bench's output at
-    dC = 0 by 3.2 uV at tt (0.001 % of full scale). Kept in [spice] options.
+    dC = 0 by 3.2 uV at tt (0.001 % of full scale). Kept in [spice] options. It did not stop the
+    stops of the next clean-clone run (entry 69).
 67. The whole CI run needed about 11,700 CPU-seconds, against 8000 (a 2-core machine's 70
     minutes). Measured at tt on the offset bench (25 us): 125 CPU-s with the sequencer's
     co-simulation, 91 s with the sequencer held in reset by a tie-low cell (the held sample the
@@ -349,3 +350,44 @@ block bench kept outside the repository while the block was designed, named as s
     method=trap (stops at slow and fast), trtol 14 and itl4 40 (stops at tt). The channel
     bench grew from 95 to 185 us to judge memory both ways after five settled samples, which
     took back what the rest saved.
+
+## The OTA's output range at 1.08 V and 85 C (spice/bias.spice)
+68. At the crossings ss_hot and ff_low_vdd (1.08 V, 85 C) a held sample drifted over several
+    samples after a full-scale step: memory 1.21 and 1.35 mV against 0.36 mV, and the output
+    never settled within 0.36 mV (channel bench, extracted core, `make crossings`). Cause: with
+    the outputs at 0.36 and 0.72 V, the OTA's PMOS output cascode had a Vds of 0.073 V against
+    its Vdsat of 0.156 V at ss, 1.08 V, 85 C (0.052 against 0.156 V at ff), in triode, while its
+    source took 0.30 V against a Vdsat of 0.17 V. VBPC's triode top device (1.5/4 um) dropped
+    0.18 V at ss, 1.08 V, -40 C and 0.30 V at 85 C, much more than the source needs when hot.
+    Figures from an operating-point run of the OTA and bias alone with the outputs held at
+    0.36 and 0.72 V. Fix: that device at L = 2 um. The source's Vds is then 0.12 V at slow to
+    0.26 V at fast, 14 to 85 mV above its Vdsat, and the cascode's 0.150 V against 0.149 V at
+    ss, 1.08 V, 85 C (0.128 against 0.146 V at ff). Memory 0.123 and 0.117 mV and settling
+    0.92 and 0.81 us at ss_hot and ff_low_vdd, each from one run of `signoff sim
+    build/crossings/crossings.toml channel --corner C`; the OTA's gain at slow 74.2 dB (loops
+    bench, slow), against 77.7 dB before.
+
+## The transients' stops, found (signoff/flacap.toml, benches/seq_reset.inc)
+69. The clean-clone CI of commit ce97043 stopped the channel at slow (46.4 us), one offset
+    sample at tt (6.39 us) and the wake-up at slow (0.36 us), each with "timestep too small,
+    trouble with node vdd", with the 0.1 fF shunt of entry 66. A 5 ns maximum step moved the
+    channel's stop at slow to 115.2 us, where the P2E ramp trips. Cause, read with ngspice's
+    debug output and a wrapper around the maths library: one Newton step of the kit's MOS model
+    (which limits no step) reached an exponent of 8e35, the solution became NaN (ngspice: "node
+    vdd is nan"), and no shorter step recovers from a NaN. Two places set it off. At an edge
+    that an RC ramp sets off: the offset deck's 30 mismatch samples moved to ff, 1.32 V, -40 C
+    stopped at the first RS trip in 6 of 30 runs with 0.1 fF and a 10 ns step, in none with a
+    5 ns step and in none with 1 fF and a 10 ns step. In the supply ramp at ss, 1.08 V, -40 C:
+    the same samples stopped at 0.31 to 0.40 us in 6 of 10 runs with 1 fF, 5 of 15 with
+    0.1 fF and 3 of 13 with a 5 ns step; the nodes that moved most in the last step were the
+    tie-low cell's and its buffers' in benches/seq_reset.inc, whose internal nodes float until
+    the supply is up. Fix: cshunt 1 fF at a 10 ns step, which bounds a step's excursion on a
+    lightly loaded node ten times tighter at no cost in run time (53 against 56 CPU-s for one
+    sample), and the stand-in buffers' inputs on VSS in place of the tie-low cell: the 30 samples at ss,
+    1.08 V, -40 C then passed the ramp in all 30 runs. One of them still stopped at the first
+    P2E trip (5.2 us), and 4 of 30 with a 5 ns step; 5 fF of wiring on the inverters behind
+    the ramp detectors left 1 of 30 (2 of 30 at 5 ns). That stop at the slow corner's P2E trip
+    in mismatch runs is open (signoff/pending, transient_stops); the corner runs of the whole
+    run are fixed decks, each run once. The
+    30 offsets at ff, 1.32 V, -40 C move by at most 0.0016 fF (10 uV at the output) with 1 fF.
+    All with the KLU solver. The whole run: @STOPS@.
