@@ -384,10 +384,11 @@ block bench kept outside the repository while the block was designed, named as s
     the supply is up. Fix: cshunt 1 fF at a 10 ns step, which bounds a step's excursion on a
     lightly loaded node ten times tighter at no cost in run time (53 against 56 CPU-s for one
     sample), and the stand-in buffers' inputs on VSS in place of the tie-low cell: the 30 samples at ss,
-    1.08 V, -40 C then passed the ramp in all 30 runs. One of them still stopped at the first
-    P2E trip (5.2 us), and 4 of 30 with a 5 ns step; 5 fF of wiring on the inverters behind
-    the ramp detectors left 1 of 30 (2 of 30 at 5 ns). That stop at the slow corner's P2E trip
-    in mismatch runs is open (signoff/pending, transient_stops); the corner runs of the whole
-    run are fixed decks, each run once. The
-    30 offsets at ff, 1.32 V, -40 C move by at most 0.0016 fF (10 uV at the output) with 1 fF.
-    All with the KLU solver. The whole run: @STOPS@.
+    1.08 V, -40 C then passed the ramp in all 30 runs. The first P2E trip (5.2 us) still
+    stopped 1 to 6 of 30 runs (6 of 30 with the default solver at 10 ns, 2 of 30 at 5 ns). The
+    last good step there held the NOR2 stack node of clkgen's xo7 0.19 V above VDD (0.07 V at
+    tt): both of its PMOS are off through P2, and the gates' rise couples the node up past its
+    junctions to the well. With 5 fF of estimated wiring on the stack node of every NAND2 and
+    NOR2 of clkgen and drv, none of 30 stopped at 10 ns and none of 20 at 5 ns. The 30 offsets
+    at ff, 1.32 V, -40 C move by at most 0.0016 fF (10 uV at the output) with 1 fF. KLU cannot
+    run the noise analysis, so the whole run keeps the default solver. The whole run: @STOPS@.
