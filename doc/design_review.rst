@@ -90,7 +90,7 @@ as ``make test`` starts it, and a single-bench run is
      - In P1 each Cs is taken off the virtual ground and both plates go to VCM.
      - channel bench: memory_mv after a -60 to +60 fF reversal, a project row (max 0.36 mV,
        every corner).
-     - Fixed. Taken both ways after five settled samples since E3: @D1@
+     - Fixed. Taken both ways after five settled samples since E3: memory met at tt, slow, fast, slow_cap and fast_cap in single runs of the channel bench on the extracted core (0.0005 to 0.0138 mV before the bias change of entry 68; 0.042 mV at slow after it, `signoff sim signoff/flacap.toml channel --corner slow`).
    * - C1
      - The EX and EXB edges did not cross together, so each PEX edge put a ~130 mV
        common-mode spike on the sense nodes at tt.
@@ -150,7 +150,7 @@ as ``make test`` starts it, and a single-bench run is
        without the tie-low cell whose nodes floated in the ramp (doc/failures.md, entry 69).
      - every transient bench at every corner; mismatch runs of the offset deck at ff, 1.32 V,
        -40 C and at ss, 1.08 V, -40 C (30 each).
-     - @C7@
+     - Open. The stops are traced (a NaN after an unlimited Newton step of the kit's MOS model) and became rarer, but the clean-clone run of commit 69a5f4a still stopped four transients at the P2E and RS trips (doc/failures.md, entry 69).
    * - C8
      - On the extracted core each unit's top-plate metal added 0.37 fF, 5.5 fF on Cf: 5.85
        mV/fF at tt.
@@ -165,7 +165,7 @@ as ``make test`` starts it, and a single-bench run is
      - minor
      - RS 1.0 to 2.0 us with the S&H's switches resized and in bottom-plate order (E1, E5, E6).
      - channel bench: memory_mv.
-     - Fixed by E1: @C9@
+     - Fixed by E1: memory 0.042 mV at slow (channel bench, extracted core, one run after the bias change); the whole run's figures are incomplete, see C7.
    * - E1
      - Memory was worse where the RC ramp that times RS is fast but the S&H's switches are slow
        (ss, 1.08 V, -40 C with res and cap at bcs) than at slow_cap, because Cfb's reset through
@@ -175,7 +175,7 @@ as ``make test`` starts it, and a single-bench run is
        wider (E6). The project's reset_window row follows the new window.
      - clock bench: rs_width_us (reset_window, 1.0 to 2.0 us), rs_pex_gap_ns; channel bench:
        memory_mv at the five corners and, in ``make crossings``, at the five crossings.
-     - @E1@
+     - Fixed in the design: RS 1.04 to 1.88 us over the corners and crossings (clock bench); memory at ss_cold_rc_bcs 0.031 mV (channel bench at that crossing, commit ce97043). The whole run's check is incomplete, see C7.
    * - E2
      - The settling figure was judged against the output 20 ns before the end of the same P2,
        so an error lasting to the end of P2 (memory) could not show.
@@ -183,7 +183,7 @@ as ``make test`` starts it, and a single-bench run is
      - Settling is judged in the first sample after a full-scale reversal, in each direction,
        against a later sample at the same input at the same point of its period.
      - channel bench: settling_us (CA output and S&H output, both directions).
-     - @E2@
+     - Fixed in the bench: settling 1.15 us at slow (channel bench, one run on the extracted core after the bias change).
    * - E3
      - memory_mv was one reversal taken in the wake-up tail, so the wake-up's residue added to
        it.
@@ -191,7 +191,7 @@ as ``make test`` starts it, and a single-bench run is
      - Both directions, each after five samples at the previous value, at Cp = 1 pF; the worse
        is printed as memory_mv.
      - channel bench: memory_up_mv, memory_down_mv, memory_mv (own row, every corner).
-     - @E3@
+     - Fixed in the bench: memory_up_mv and memory_down_mv printed, memory_mv the worse (channel bench).
    * - E4
      - The loops bench printed nothing for a loop whose measure failed (for example positive
        feedback), so the stability rows were judged on the others.
@@ -199,7 +199,7 @@ as ``make test`` starts it, and a single-bench run is
      - Each loop prints its margin or -180 deg with a note, and the bench prints the count of
        measured and unmeasured loops.
      - loops bench: pm_deg, pm_cm_deg, loops_unmeasured (own row loops_measured, max 0).
-     - @E4@
+     - Fixed: loops_unmeasured 0 and every loop's margin printed (loops bench at slow, `signoff sim signoff/flacap.toml loops --corner slow`: 5 loops, 65.7 to 99.4 deg).
    * - E5
      - The S&H opened its input switch before the switch that joins Cs to the virtual ground,
        so the input switch's signal-dependent charge landed on Cfb.
@@ -207,14 +207,14 @@ as ``make test`` starts it, and a single-bench run is
      - Bottom-plate order: the virtual-ground switches are on P2E (close late, open first) and
        the input switches on P2.
      - clock bench: the P2E and P2 edges; channel bench: hold_step_mv.
-     - @E5@
+     - Fixed: P2E opens before P2 at every corner and crossing (clock bench, p2e_lead_ns 1.8 to 3.7 ns at the crossings, commit ce97043).
    * - E6
      - The S&H's switch comments gave ~3 kohm where the devices reach hundreds of kohm at ss,
        1.08 V, -40 C.
      - minor
      - Every S&H switch sized for VCM at that corner, its on-resistance there stated beside it.
      - an operating-point run of each gate at ss, 1.08 V, -40 C (doc/design.md, the S&H).
-     - @E6@
+     - Fixed: 17.8 kohm (input), 20.8 kohm (virtual ground, RS) and 167 kohm (emptying) at VCM at ss, 1.08 V, -40 C, stated beside each device in spice/sh.spice.
    * - E7
      - The model took its offset, settling time constant, PEX delay and WAKE periods from the
        channel run whose slope it is held to.
@@ -222,7 +222,7 @@ as ``make test`` starts it, and a single-bench run is
      - Each comes from a block run of its own at the same corner; the channel run gives the
        compared slope and nothing else.
      - model bench (scripts/model_bench.py): model_agreement at tt, slow and fast.
-     - @E7@
+     - Fixed: model_agreement -0.006, -0.018 and +0.007 % at tt, slow and fast (model bench, commit 530be3e); the clean-clone run of commit d114e12 could not run the model bench (KLU and the noise analysis, entry 69).
    * - E8
      - CT_FF was typed in, flacap_model_top passed no parameters to flacap_model, and the noise
        bench typed in (Cs + Cfb + Cin)/Cfb.
@@ -231,14 +231,14 @@ as ``make test`` starts it, and a single-bench run is
        flacap_model_top, and the factor is computed from measured capacitances. The model also
        carries the sensor's rest capacitance.
      - model bench; tests/test_model_bench.py; ``make rest-capacitance``.
-     - @E8@
+     - Fixed: Ct, Cin and the S&H's factor measured (noise bench: factor 2.16, 0.720 mV at tt, commit f2c7e49); ``make rest-capacitance``: 450 fF +2.12 %, 550 fF -2.04 % (model beside the transistors).
    * - E9
      - evaluate() had no test, so a dropped x100 or a swapped Cs/Cfb passed every test.
      - major
      - Known-answer tests on synthetic logs with unequal Cs and Cfb and both signs of the
        error, and nonlinearity bows of both signs.
      - tests/test_model_bench.py.
-     - @E9@
+     - Fixed: the known-answer tests pass in ``make test`` (pytest, 135 tests at commit 530be3e).
    * - E10
      - The datasheet gave corner spreads without the specification's limits, left out the
        interface, and had the reset and power-down statements wrong or repeated.
@@ -247,7 +247,7 @@ as ``make test`` starts it, and a single-bench run is
        RST_N pulse widths, VREF and VCM load, logic levels), the self-test procedure corrected,
        the power-down current stated once.
      - tests/test_datasheet_table.py; ``make datasheet``.
-     - @E10@
+     - Fixed: doc/datasheet.md gives the limit column, the interface table and the corrected self-test procedure.
    * - E11
      - The reset test did not count a shortfall of runs, its unknown-ST case passed only
        because X reads as false, and the model bench's test skipped when Icarus was missing.
@@ -255,14 +255,14 @@ as ``make test`` starts it, and a single-bench run is
      - The reset test counts and checks each run, the unknown-ST case is checked on its
        outputs, and a missing Icarus fails the test.
      - sequencer bench (tb/sequencer_reset_tb.sv); tests/test_model_bench.py.
-     - @E11@
+     - Fixed: the reset test counts its runs and fails on a shortfall or an unknown output; tests/test_model_bench.py fails without Icarus.
    * - E12
      - flow/routes.tcl counted only nets with no wire, so a net routed to some of its pins
        passed.
      - minor
      - Nets with any unconnected pin are counted.
      - flow bench: route_violations; tests/test_flow_figures.py.
-     - @E12@
+     - Fixed: route_violations counts nets with any unconnected pin (flow bench).
    * - E13
      - The input pair sat about 300 um from the array, SP and SN ran outside the drawn core,
        the trunks were in alphabetical order with no shields, ten array sites had no MIM, and
@@ -273,7 +273,7 @@ as ``make test`` starts it, and a single-bench run is
        empty sites, and a half-turn array.
      - ``signoff run signoff/core.toml`` (DRC, LVS, core_stability, fault cf_unit_on_exb);
        offset bench once without mismatch at tt.
-     - @E13@
+     - Fixed: ``signoff run signoff/core.toml`` SIGNOFF PASS in the clean-clone run of commit d114e12 (DRC 0, LVS match, core_stability, the fault caught), 45,949 um2, 1998 fF of wiring; -0.05 mV at dC = 0 (offset bench without mismatch at tt, commit 3d06ce0).
    * - E14
      - CI took 11,700 CPU-seconds, about 100 of a 2-core machine's 120 minutes, with the
        modulator still to come.
@@ -283,4 +283,4 @@ as ``make test`` starts it, and a single-bench run is
        bench powers down for 20 us instead of 50; the self-test ends at 91 us. .ci/run prints
        each bench's CPU-seconds and the whole run's.
      - .ci/run (scripts/cpu_report.py, tests/test_cpu_report.py).
-     - @E14@
+     - Not met: see ci_time in signoff/pending; the clean-clone run of commit d114e12 took 2340 s on 8 cores and 11,306 CPU-seconds of user time.

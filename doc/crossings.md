@@ -69,8 +69,9 @@ again on the current circuit, and every run finished.
 
 ### Clock and excitation
 
-These runs are on the current circuit, one crossing at a time with `signoff sim
-build/crossings/crossings.toml clock --corner CROSSING`. The limits on RS are the project's rows
+These runs were made on the circuit of commit ce97043, one crossing at a time with `signoff sim
+build/crossings/crossings.toml clock --corner CROSSING`, before VBPC's drop device was shortened
+and before 5 fF of wiring was put on clkgen's stack nodes; they were not run again. The limits on RS are the project's rows
 reset_window and reset_gap. The strobe lead and the P1 to P2 gap are the order that clkgen must
 keep (PSTB at least 10 ns ahead of the P1 group, and P2 at least 5 ns after it). P2E must rise
 inside RS and fall before P2, so p2e_rs_us and p2e_lead_ns must be positive, and transfer_us is
@@ -100,42 +101,32 @@ counter's master latch jumps from 0 V to VDD within one time step while its cloc
 
 ### Channel
 
-These runs are on the current circuit, one crossing at a time with `signoff sim
-build/crossings/crossings.toml channel --corner CROSSING`. Memory is the first sample after a
-full-scale reversal against a settled sample at the same dC, in each direction, and the settling
-times are judged against a settled sample at the same point of its period (the channel bench).
-The sensitivity at the two rc crossings moves with the MIM corner, as at slow_cap and fast_cap.
+One crossing at a time with `signoff sim build/crossings/crossings.toml channel --corner
+CROSSING`, extracted core, after VBPC's drop device was shortened (doc/failures.md, entry 68).
+The runs differ in their simulator settings, because the transients' stops were being chased
+at the same time (entry 69): ss_hot A is the circuit of commit 8ae065f's bias with the 0.1 fF shunt
+and a 5 ns step; ff_low_vdd, ff_cold and ff_hot_rc_wcs are commit d114e12 (1 fF shunt, KLU); ss_cold_rc_bcs
+is commit 69a5f4a. Memory is the first sample after a full-scale reversal against a settled
+sample at the same dC, the worse of the two directions; settling is judged against a settled
+sample at the same point of its period.
 
-| figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
+| figure | limit | ss_hot A | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
 |---|---|---|---|---|---|---|
-| memory_mv | <= 0.36 | 1.2102 | 1.3456 | stopped | 0.0310 | 0.0087 |
-| memory_up_mv | | 1.2102 | 1.3456 | stopped | 0.0310 | 0.0087 |
-| memory_down_mv | | 0.4212 | 0.4798 | stopped | 0.0288 | 0.0037 |
-| settling_us, CAP-CAN | <= 3 | not settled | not settled | stopped | 0.81 | 0.76 |
-| settling_us, output | <= 3 | not settled | not settled | stopped | 0.87 | 0.83 |
-| hold_step_mv | | -0.0090 | -0.0266 | stopped | -0.0006 | -0.0563 |
-| sensitivity_mv_ff | | 5.943 | 5.935 | stopped | 6.477 | 5.593 |
-| error_pct_fs | | 1.52 | 1.72 | stopped | 8.07 | 6.82 |
-| sensitivity_cp2_mv_ff | | 5.915 | 5.903 | stopped | 6.510 | 5.558 |
-| cp_shift_pct | | -0.31 | -0.35 | stopped | 0.52 | -0.64 |
-| i_active_ua | | 289 | 312 | stopped | 194 | 305 |
-| cm_excursion_mv | | 0.1 | 0.1 | stopped | 19.1 | 17.6 |
-| cm_edge_peak_mv | | 19.1 | 20.6 | stopped | 26.5 | 18.6 |
-| edge_vds_min_mv | | 296 | 187 | stopped | 279 | 214 |
+| memory_mv | <= 0.36 | 0.123 | 0.150 | 0.037 | 0.053 | 0.035 |
+| settling_us, CAP-CAN | <= 3 | 0.86 | 0.77 | 0.74 | 0.88 | 0.80 |
+| settling_us, output | <= 3 | 0.92 | 0.83 | 0.80 | 0.94 | 0.87 |
+| sensitivity_mv_ff | | 5.981 | 5.986 | 6.003 | 6.482 | 5.582 |
+
+Before the change, memory read 1.21 mV at ss_hot and 1.35 mV at ff_low_vdd and the output never
+settled within 0.36 mV there: the OTA's PMOS output cascode was in triode at 0.72 V.
 
 ## Misses
 
-- At ss_hot and ff_low_vdd (1.08 V and 85 C, with ss and with ff devices) memory reads 1.21 and
-  1.35 mV after the rise to +60 fF and 0.42 and 0.48 mV after the fall to -60 fF, against
-  0.36 mV. No settling figure is printed there, because CAP-CAN and the output are both still
-  1.2 to 1.4 mV off the settled sample at the end of P2. At a constant dC the held sample moves
-  by a factor of about 0.65 from each period to the next (at ss_hot, +60 fF reads 355.75,
-  355.25, 354.91, 354.68 and 354.54 mV), and the change of CAP-CAN moves with it, so the slow term
-  is in the charge amplifier's transfer and not in the S&H or the reset window. The five corners
-  of the specification do not combine 1.08 V with 85 C, and at slow, fast, slow_cap and
-  fast_cap memory is below 0.015 mV (channel bench, extracted core).
-- At ff_cold the channel's transient stopped with "timestep too small" at 6.42 us, 14 ns
-  before the first fall of RS, so that crossing has no channel figures.
+- The channel's transient stopped with "timestep too small" at ss_hot in its runs of commits
+  d114e12 (156.5 us) and 69a5f4a (106.5 us), and at ss_cold_rc_bcs in the run of commit
+  d114e12 (35.2 us), at RS and P2E trips (doc/failures.md, entry 69).
+- The bias, loops, comparator, self-test and clock runs above were not repeated after VBPC's
+  change, which moves the OTA's operating point (its gain at slow from 77.7 to 74.2 dB).
 
 ## Where margins are thin
 

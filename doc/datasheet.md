@@ -98,7 +98,7 @@ OUT   ====valid====><======== settling ======================><==valid===
 The sample is held through the whole of P1, so you read OUTP - OUTN while CLK is high,
 about 5 us a sample. A sample reflects the sensor's capacitance during the preceding low half
 of CLK. After a full-scale step the output settles to within 0.36 mV (0.1 % of full scale) of
-its steady value within @SETTLE@ us of PEX at the slowest corner, and the transfer has at least
+its steady value within 1.17 us of PEX at the slowest corner that the clean-clone run of commit 69a5f4a completed (slow_cap; 1.15 us at slow in one run of `signoff sim signoff/flacap.toml channel --corner slow`, extracted core), and the transfer has at least
 3.0 us before P2E falls, so the held sample is complete with wide margin.
 
 The plots on this page are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the
@@ -279,9 +279,9 @@ in the whole run).
   need, and the MIM capacitor tolerance moves the sensitivity from 5.60 mV/fF
   (+10 %) to 6.49 mV/fF (-10 %), because Cf is on chip and the sensor is not.
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
-- At 1.08 V and 85 C (outside the five corners, run as corner crossings) a held sample at a
-  constant input drifts over several samples after a full-scale step, by @DRIFT@ in all,
-  against the 0.36 mV that the channel is designed for (doc/crossings.md).
+- At 1.08 V and 85 C (outside the five corners, run as corner crossings) memory is 0.11 to
+  0.15 mV and settling 0.77 to 0.94 us (channel bench at ss_hot and ff_low_vdd, extracted core,
+  runs listed in doc/crossings.md), since VBPC's drop device was shortened (doc/failures.md, entry 68).
 - The sensitivity moves by less than 0.1 % when the parasitic capacitance on each sense node
   grows from 1 to 2 pF (channel bench, tt, slow and fast in the whole run). Larger parasitics
   were not simulated.

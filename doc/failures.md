@@ -391,4 +391,8 @@ block bench kept outside the repository while the block was designed, named as s
     junctions to the well. With 5 fF of estimated wiring on the stack node of every NAND2 and
     NOR2 of clkgen and drv, none of 30 stopped at 10 ns and none of 20 at 5 ns. The 30 offsets
     at ff, 1.32 V, -40 C move by at most 0.0016 fF (10 uV at the output) with 1 fF. KLU cannot
-    run the noise analysis, so the whole run keeps the default solver. The whole run: @STOPS@.
+    run the noise analysis, so the whole run keeps the default solver. The clean-clone run of commit 69a5f4a (with all of it) still stopped four transients: the
+    channel at slow at 135.2 us and the wake-up at slow at 45.2 us (P2E trips), and offset
+    samples 11 and 30 at tt at 6.50 and 5.22 us (RS and P2E trips). The statistics for the
+    stack-node wiring were taken on decks cut short at 5.6 us, whose steps differ from the whole decks', so
+    they measured the rate at that one trip and not the fix. Open (signoff/pending).
