@@ -36,7 +36,8 @@ The gain is gm1 (Rp || Rn). The NMOS intrinsic gain of the kit is only about 30,
 cascodes are regulated: a common-source boost device senses each sink's drain and drives its
 cascode gate, which holds the drain at the boost device's Vgs (0.23 V at tt, 0.28 V at slow,
 0.19 V at fast), above the sink's Vdsat and low enough for the 0.36 V output floor. The OTA's
-DC gain is about 80 dB at tt and 78 dB at slow and fast. In power-down every branch is off.
+DC gain is 74.2 dB at slow (loops bench, clean-clone run of commit 69a5f4a; 77.7 dB before VBPC's
+change of doc/failures.md, entry 68). In power-down every branch is off.
 
 The output swings 0.36 to 0.72 V (VCM 0.54 V and 0.18 V a side at full scale). Above 0.72 V the
 PMOS source and cascode share what is left of VDD, 0.36 V at 1.08 V. VBPC's self-cascode replica
