@@ -18,14 +18,14 @@ xmna Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 xmnb Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                    ; min W
 xmpa n1 A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                     ; two in series: 2x the inverter's P
 xmpb Y B n1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                       ; two in series: 2x the inverter's P
-cw_n1 n1 VSS 5f                                                                                         ; estimated wire load on the stack node; with only its junctions it floated 0.19 V above VDD (NOR2) and the transients stopped (doc/failures.md, entry 69)
+cw_n1 n1 VSS 5f                                                                                         ; estimated wire load on the PMOS stack node, which floats while both inputs are high; with its junctions alone it sat 0.19 V above VDD at slow (doc/failures.md, entry 69)
 .ends cg_nor2
 
 .subckt cg_nand2 Y A B VDD VSS
 * static NAND2
 xmna Y A n1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                       ; two in series: 2x the inverter's N
 xmnb n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                     ; two in series: 2x the inverter's N
-cw_n1 n1 VSS 5f                                                                                         ; estimated wire load on the stack node; with only its junctions it floated 0.19 V above VDD (NOR2) and the transients stopped (doc/failures.md, entry 69)
+cw_n1 n1 VSS 5f                                                                                         ; estimated wire load on the NMOS stack node, which floats while B is low (doc/failures.md, entry 69)
 xmpa Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; as the inverter's P
 xmpb Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; as the inverter's P
 .ends cg_nand2
