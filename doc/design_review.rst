@@ -150,7 +150,7 @@ as ``make test`` starts it, and a single-bench run is
        without the tie-low cell whose nodes floated in the ramp (doc/failures.md, entry 69).
      - every transient bench at every corner; mismatch runs of the offset deck at ff, 1.32 V,
        -40 C and at ss, 1.08 V, -40 C (30 each).
-     - Open. The stops are traced (a NaN after an unlimited Newton step of the kit's MOS model) and became rarer, but the clean-clone run of commit 69a5f4a still stopped four transients at the P2E and RS trips (doc/failures.md, entry 69).
+     - Fixed in the design: the NAND2s and the NOR2 on the self-timed edges take their late input on the device next to the output (doc/failures.md, entry 70); the runs that stopped in the clean-clone run of commit 69a5f4a (the 30 offset samples at tt, the channel and the wake-up at slow) complete in single runs. The whole run's result is in the README.
    * - C8
      - On the extracted core each unit's top-plate metal added 0.37 fF, 5.5 fF on Cf: 5.85
        mV/fF at tt.

@@ -128,25 +128,28 @@ xde xe p2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xst1 t1b xr VDD VSS cg_ramp
 xst2 eb xe VDD VSS cg_ramp
 
+* Each NAND2 and NOR2 on a self-timed edge takes its late input on the device next to the output
+* (A of cg_nand2, B of cg_nor2): the early input has already clamped the stack node to its rail,
+* so no floating stack node is charged or shared at the edge (doc/failures.md, entry 70).
 * RS: P2 until the long ramp trips
 * square the detector's slow edge with two single-device inverters before any stacked gate
 xt1 t1i t1b VDD VSS cg_inv
 xt2 t1s t1i VDD VSS cg_inv
-xa5 rsn p2k t1s VDD VSS cg_nand2
+xa5 rsn t1s p2k VDD VSS cg_nand2
 xb5 RS rsn VDD VSS cg_invx4
 
 * P2E: rises with the short ramp, falls with p2i ahead of P2
 xe1 e1 eb VDD VSS cg_inv
-xa6 p2en p2e0 e1 VDD VSS cg_nand2
+xa6 p2en e1 p2e0 VDD VSS cg_nand2
 xb6 P2E p2en VDD VSS cg_invx4
 
 * PEX: ~40 ns after the RS pin is low, falls after the P2 pin
 xf7 rss RS VDD VSS cg_inv
 xf8 rsk rss VDD VSS cg_inv
-xo7 q7 rsk t1s VDD VSS cg_nor2
+xo7 q7 t1s rsk VDD VSS cg_nor2
 xd7 q7d q7 VDD VSS cg_dly l=7.5u
 xd8 q8d q7d VDD VSS cg_dly l=7.5u
-xa4 pexn p2k q8d VDD VSS cg_nand2
+xa4 pexn q8d p2k VDD VSS cg_nand2
 xb4 PEX pexn VDD VSS cg_invx4
 
 * release of the P1 group: the PEX pin, sensed and delayed ~8 ns

@@ -40,10 +40,12 @@ xmt2n Q GB l1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 xmt2p Q G l1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                      ; 2x N
 .ends dv_latch
 
+* Each NAND2's late input (gns, which rises only once the NMOS side is off) drives A, the device
+* next to the output (doc/failures.md, entry 70).
 * Break-before-make output between VREF and VSS. The series rppd sets the edge (tau ~3 ns into
 * 1 pF) so that EX and EXB move together whatever the devices do at a corner.
 .subckt dv_bbm OUT IN VDD VSS VREF
-xgp gpn IN gns VDD VSS dv_nand2
+xgp gpn gns IN VDD VSS dv_nand2
 xgp1 gpa gpn VDD VSS dv_inv
 xgp2 gp gpa VDD VSS dv_inv4
 xgn gnn IN gps VDD VSS dv_nor2
@@ -58,7 +60,7 @@ cw_od od VSS 5f                                                                 
 .ends dv_bbm
 
 .subckt dv_bbms OUT IN VDD VSS VREF
-xgp gpn IN gns VDD VSS dv_nand2
+xgp gpn gns IN VDD VSS dv_nand2
 xgp1 gpa gpn VDD VSS dv_inv
 xgp2 gp gpa VDD VSS dv_inv
 xgn gnn IN gps VDD VSS dv_nor2
@@ -93,12 +95,14 @@ xb1 bn injl swplb VDD VSS dv_nand2
 xb2 b bn VDD VSS dv_inv
 
 * test drives, TP = a.exn + b.exi and TN = a.exi + b.exn
+* exn and exi follow PEX and come last: they drive the NAND2s' A, the device next to the output
+* (doc/failures.md, entry 70).
 * The internal nets are tpi and tni because SPICE names ignore case.
-xt1 t1 a exn VDD VSS dv_nand2
-xt2 t2 b exi VDD VSS dv_nand2
+xt1 t1 exn a VDD VSS dv_nand2
+xt2 t2 exi b VDD VSS dv_nand2
 xt3 tpi t1 t2 VDD VSS dv_nand2
-xt4 t3 a exi VDD VSS dv_nand2
-xt5 t4 b exn VDD VSS dv_nand2
+xt4 t3 exi a VDD VSS dv_nand2
+xt5 t4 exn b VDD VSS dv_nand2
 xt6 tni t3 t4 VDD VSS dv_nand2
 xtp TP tpi VDD VSS VREF dv_bbms
 xtn TN tni VDD VSS VREF dv_bbms

@@ -396,3 +396,27 @@ block bench kept outside the repository while the block was designed, named as s
     samples 11 and 30 at tt at 6.50 and 5.22 us (RS and P2E trips). The statistics for the
     stack-node wiring were taken on decks cut short at 5.6 us, whose steps differ from the whole decks', so
     they measured the rate at that one trip and not the fix. Open (signoff/pending).
+
+## The transients' stops, ended (spice/clkgen.spice, spice/drv.spice)
+70. Entry 69's fixes left four stops in the clean-clone run of commit 69a5f4a. Read again with a
+    wrapper around the kit's MOS model that prints, for each Newton iteration, the instances whose
+    terminals lie furthest outside the supplies (a diagnostic in build/, never in the project):
+    offset sample 11 at tt stopped at the rise of PEX, where one 1.75 ns step follows the slow edge
+    of clkgen's xd8. Its iterations swung the stack node of the NAND2 xa4 to -1.1, then -4.6 V, and
+    the nets behind it (PEX, drv's xi2, xt1 to xt5, EXB's break-before-make) to 9, 116 and 2800 V;
+    ngspice then solved VDD at -657 V and every node became NaN. The wake-up at ss, 1.08 V, -40 C
+    stopped the same way at the P2E edge: the stack node of xa6 went to -1.6 and -2.3 V, then the
+    S&H's P2E inverter's input to 82 V. Each of those NAND2s took its late input (the one that
+    switches at the edge: q8d, e1, t1s, and exn, exi and gns in drv) on the device next to VSS, so
+    at the edge the stack node, floating while that device was off, is charged and shared. Three
+    other changes were tried and left in none: the deck running a stopped transient again at a 2 ns
+    maximum step completes it, but signoff fails a run whose log holds the stop (rightly: the first
+    run did not finish) and the sequencer's co-simulation does not run again in the second
+    transient, so the rerun is not kept; the trapezoidal rule stopped offset samples 13 and 21 and
+    the wake-up at slow instead; 5 fF from every node still stopped the wake-up at slow at 45.2 us.
+    A 3 or 5 ns maximum step, backward Euler or trtol = 3 carried samples 11 and 30 through, at 40
+    to 190 % more time points (21 % for trtol = 3). Fix: each of those gates takes its late input on
+    the device next to its output (A of the NAND2s; xo7's rsk on B of its NOR2), as a gate on a
+    critical edge is wired anyway, so the early input has already tied the stack node to its rail.
+    With it the 30 offset samples at tt, the wake-up at slow and the channel at slow (the runs that
+    stopped) complete; offset sample 1 moved by 0.00003 fF.
