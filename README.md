@@ -74,16 +74,24 @@ the corners that its row names. The run leaves its table in
 `build/signoff/flacap/spec/table.md`. It ended SIGNOFF OPEN: every row that it judged was met
 except memory at slow_cap, which stands in `signoff/pending`.
 
-The latest clean-clone `.ci/run`, of commit 69a5f4a (1826 s on 8 cores, 9885 CPU-seconds),
-ended SIGNOFF FAIL: the channel and wake-up transients at slow and two of the 30 offset samples
-at tt stopped with "timestep too small" (signoff/pending, transient_stops; doc/failures.md,
-entry 69). From the runs that finished there (extracted core): sensitivity 5.997 mV/fF at tt
-and 5.998 at fast, memory 0.018 to 0.026 mV at tt, fast, slow_cap and fast_cap, settling at
-most 1.17 us (slow_cap), noise 0.711 mV at tt, wake-up 14.9 us, OTA gain 74.2 dB at slow (after
-VBPC's change, doc/failures.md, entry 68), model_agreement -0.008, -0.021 and +0.005 % at tt,
-slow and fast, every planted fault caught, and `signoff run signoff/core.toml` SIGNOFF PASS
-(45,949 um2, 1998 fF of extracted wiring). The table below is from the earlier run of commit
-c95246d and is not yet replaced.
+The clean-clone `.ci/run` of commit 69a5f4a (1826 s on 8 cores, 9885 CPU-seconds) ended SIGNOFF
+FAIL: the channel and wake-up transients at slow and two of the 30 offset samples at tt stopped
+with "timestep too small" (doc/failures.md, entry 69). From the runs that finished there
+(extracted core): sensitivity 5.997 mV/fF at tt and 5.998 at fast, memory 0.018 to 0.026 mV at
+tt, fast, slow_cap and fast_cap, settling at most 1.17 us (slow_cap), noise 0.711 mV at tt,
+wake-up 14.9 us, OTA gain 74.2 dB at slow (after VBPC's change, doc/failures.md, entry 68),
+model_agreement -0.008, -0.021 and +0.005 % at tt, slow and fast, every planted fault caught, and
+`signoff run signoff/core.toml` SIGNOFF PASS (45,949 um2, 1998 fF of extracted wiring).
+
+Commit e0d9faf ends those stops in the design (the gates on the self-timed edges take their late
+input next to the output, doc/failures.md, entry 70). Its clean-clone `.ci/run`, on a machine
+about half as fast, ran the offset, wake-up, clock, loops and model transients to their end with
+no stop (the 30 offset samples, 3 sigma -1.68 to +1.53 fF at tt; wake-up 14.9 us at every corner;
+reset window 1.27 to 1.55 us; noise 0.711 mV at tt; model_agreement -0.007, -0.021 and +0.006 %
+at tt, slow and fast) but ended SIGNOFF FAIL: signoff stopped every channel and self-test run at
+its 30-minute time-out, which those two benches now raise to 60 minutes (entry 71); no whole run
+of that change has finished yet. The table below is from the earlier run of commit c95246d and is
+not yet replaced.
 
 | row | limit | worst figure | where | view | bench |
 |---|---|---|---|---|---|
