@@ -428,6 +428,7 @@ block bench kept outside the repository while the block was designed, named as s
     runs at its 30-minute time-out, so the rows that they feed were not measured. Cause: that
     machine was about half as fast as the one of commit 69a5f4a: one offset sample took 83
     CPU-seconds there run alone (99 s with the gates' old pin order), against 45 s each with eight
-    at once in the earlier run; a channel run had taken about 650 CPU-seconds. Fix: the channel
+    at once in the earlier run; a channel run at tt took 1337 CPU-seconds there (the planted fault
+    ccc_on_ex's, run nearly alone), about 650 before. That run took 5209 s and 31,157 CPU-seconds. Fix: the channel
     and self-test benches may take 60 minutes (minutes = 60). Not yet shown by a whole run; the
     CPU budget stays open (signoff/pending, ci_time).
