@@ -423,12 +423,13 @@ block bench kept outside the repository while the block was designed, named as s
 
 ## The run time-out (signoff/flacap.toml)
 71. The clean-clone `.ci/run` of commit e0d9faf had no "timestep too small" in any log (the 30
-    offset samples, the wake-up, clock, model and loops benches at every corner, the planted faults)
-    but ended SIGNOFF FAIL: signoff stopped all five channel runs and all five self-test runs at its
-    30-minute time-out, so the rows that they feed were not measured. Cause: that machine was about
-    half as fast as the one of commit 69a5f4a: one offset sample took 83 CPU-seconds there run alone
-    (99 s with the gates' old pin order), against 45 s each with eight at once in the earlier run; a
-    channel run at tt took 1337 CPU-seconds there (the planted fault ccc_on_ex's, run nearly alone),
-    about 650 before. That run took 5209 s and 31,157 CPU-seconds. Fix: the channel and self-test
-    benches may take 60 minutes (minutes = 60). Not yet shown by a whole run; the CPU budget stays
-    open (signoff/pending, ci_time).
+    offset samples, the wake-up, clock, model and loops benches at every corner, the planted faults'
+    runs) but ended SIGNOFF FAIL: signoff stopped all five channel runs and all five self-test runs
+    at its 30-minute time-out, so the rows that they feed were not measured, and the fault ccc_on_ex
+    could not be judged (its row, channel_tt, had no figure without it). Cause: that machine was
+    about half as fast as the one of commit 69a5f4a: one offset sample took 83 CPU-seconds there run
+    alone (99 s with the gates' old pin order), against 45 s each with eight at once in the earlier
+    run; a channel run at tt took 1337 CPU-seconds there (the planted fault ccc_on_ex's, run nearly
+    alone), about 650 before. That run took 5209 s and 31,157 CPU-seconds. Fix: the channel and
+    self-test benches may take 60 minutes (minutes = 60). Not yet shown by a whole run; the CPU
+    budget stays open (signoff/pending, ci_time).
