@@ -135,7 +135,7 @@ xst2 eb xe VDD VSS cg_ramp
 * square the detector's slow edge with two single-device inverters before any stacked gate
 xt1 t1i t1b VDD VSS cg_inv
 xt2 t1s t1i VDD VSS cg_inv
-xa5 rsn t1s p2k VDD VSS cg_nand2
+xa5 rsn p2k t1s VDD VSS cg_nand2
 xb5 RS rsn VDD VSS cg_invx4
 
 * P2E: rises with the short ramp, falls with p2i ahead of P2

@@ -407,9 +407,9 @@ block bench kept outside the repository while the block was designed, named as s
     ngspice then solved VDD at -657 V and every node became NaN. The wake-up at ss, 1.08 V, -40 C
     stopped the same way at the P2E edge: the stack node of xa6 went to -1.6 and -2.3 V, then the
     S&H's P2E inverter's input to 82 V. Each of those NAND2s took its late input (the one that
-    switches at the edge: q8d, e1, t1s, and exn, exi and gns in drv) on the device next to VSS, so
-    at the edge the stack node, floating while that device was off, is charged and shared. Three
-    other changes were tried and left in none: the deck running a stopped transient again at a 2 ns
+    switches at the edge: q8d, e1, and exn, exi and gns in drv) on the device next to VSS, so at the
+    edge the stack node, floating while that device was off, is charged and shared. Three other
+    changes were tried and left in none: the deck running a stopped transient again at a 2 ns
     maximum step completes it, but signoff fails a run whose log holds the stop (rightly: the first
     run did not finish) and the sequencer's co-simulation does not run again in the second
     transient, so the rerun is not kept; the trapezoidal rule stopped offset samples 13 and 21 and
@@ -419,7 +419,12 @@ block bench kept outside the repository while the block was designed, named as s
     the device next to its output (A of the NAND2s; xo7's rsk on B of its NOR2), as a gate on a
     critical edge is wired anyway, so the early input has already tied the stack node to its rail.
     With it the 30 offset samples at tt, the wake-up at slow and the channel at slow (the runs that
-    stopped) complete; offset sample 1 moved by 0.00003 fF.
+    stopped) complete; offset sample 1 moved by 0.00003 fF. The change first also swapped RS's NAND2
+    xa5, whose late input at its falling edge is p2k (P2's rise, with t1s already high), which was
+    already next to the output; a review put it back, and with it the 30 offset samples at tt (3
+    sigma -1.677 to +1.532 fF), the wake-up at slow (14.9 us) and the clock bench at slow (reset
+    window 1.409 us) completed with no stop (`signoff sim signoff/flacap.toml BENCH`, schematic
+    blocks with the extracted core); the channel was not run again with it.
 
 ## The run time-out (signoff/flacap.toml)
 71. The clean-clone `.ci/run` of commit e0d9faf had no "timestep too small" in any log (the 30
