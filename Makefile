@@ -19,6 +19,9 @@ SIM := signoff sim signoff/flacap.toml
 
 PYTHON_EXE ?= python3
 
+# Every target that simulates the channel needs the drawn core's GDS, which signoff extracts.
+CORE_GDS := build/layout/ca_core.gds
+
 .PHONY: all rtl layout pydeps channel test pytest signoff wakeup-clock-stopped selftest-mismatch latch-offset crossings flow selftest-rest rest-capacitance model-linearity model-noise datasheet clean
 
 all: rtl
@@ -41,7 +44,7 @@ build/layout/ca_core.gds: layout/ca_core.tcl spice/ota.spice spice/cmfb.spice
 doc/ca_core_layout.png: build/layout/ca_core.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py core $< $@
 
-channel: rtl pydeps
+channel: rtl $(CORE_GDS) pydeps
 	$(SIM) channel --corner tt --out build/channel
 	$(PYTHON) scripts/plot_channel.py build/channel/spec/channel/tt/run.log build/channel_tt.png \
 	  "channel bench, tt, extracted core (make channel)"
@@ -49,20 +52,20 @@ channel: rtl pydeps
 pytest: rtl pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/layout/ca_core.gds
+signoff: rtl $(CORE_GDS)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff
 
-wakeup-clock-stopped: rtl
+wakeup-clock-stopped: rtl $(CORE_GDS)
 	$(SIM) wakeup --corner tt --at clkstop=1 --out build/wakeup_clock_stopped
 
-selftest-mismatch: rtl
+selftest-mismatch: rtl $(CORE_GDS)
 	$(SIM) selftest --corner tt --samples 30 --out build/selftest_mismatch
 
 # The model's long records, with parameters from one model bench run at typical
 MODEL_PARAMS := build/model_tt/spec/model/tt/model_params.svh
-$(MODEL_PARAMS): build/rtl/sequencer.vvp build/layout/ca_core.gds
+$(MODEL_PARAMS): build/rtl/sequencer.vvp $(CORE_GDS)
 	$(SIM) model --corner tt --out build/model_tt
 model-linearity: $(MODEL_PARAMS) pydeps
 	$(PYTHON) scripts/model_records.py linearity $(MODEL_PARAMS) build/model_linearity.txt build/model_linearity.png
@@ -78,10 +81,10 @@ datasheet: model-linearity model-noise
 	cp build/model_noise.png doc/datasheet_noise.png
 	$(PYTHON) scripts/datasheet_table.py build/signoff/flacap/spec/values.csv doc/datasheet.md "$(RUN)"
 
-selftest-rest: rtl
+selftest-rest: rtl $(CORE_GDS)
 	$(SIM) selftest --corner tt --at rest=-10,-8,-7,5,6,7,10 --out build/selftest_rest
 
-rest-capacitance: rtl build/layout/ca_core.gds $(MODEL_PARAMS)
+rest-capacitance: rtl $(CORE_GDS) $(MODEL_PARAMS)
 	$(SIM) channel --corner tt --at c0ff=450,550 --out build/rest_capacitance
 	$(PYTHON) scripts/model_records.py rest $(MODEL_PARAMS) build/rest_capacitance_model.txt
 
@@ -100,7 +103,7 @@ CROSS_CORNERS := ss_hot ff_low_vdd ff_cold ss_cold_rc_bcs ff_hot_rc_wcs
 CROSS_BENCHES := bias loops clock latch_offset selftest channel
 CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)/$(corner).log))
 
-crossings: rtl build/layout/ca_core.gds
+crossings: rtl $(CORE_GDS)
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ printf '%s\n' 'include = "signoff/flacap.limits.toml"' 'name = "crossings"'; \
