@@ -3,6 +3,8 @@
 .include benches/supplies.inc
 .csparam vmid={vdd/2}
 .csparam vexmid={vref/2}
+.csparam vlow={0.1*vdd}
+.csparam vhigh={0.9*vdd}
 
 * clock at 100 kHz after the supply ramp, P1 first
 vclk clks 0 pwl(0 0 {tramp} {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
@@ -107,6 +109,9 @@ define got(x) (x lt 1e98)
 foreach name tpstb tp1ef tp1f tp2r tp2er trsf tpexr tp2ef tp2f tpexf tp1r tp1er tpdf twkf skew_on skew_off
   let $name = 1e99
 end
+foreach name tpstb_end tp1ef_start tp1f_start tp1ef_end tp1f_end tp2r_start tp2er_start tp2ef_end tp2f_start
+  let $name = 1e99
+end
 
 * time the edges of the period that starts at 20 us (P1 falls near 25 us, rises near 30 us)
 * The EX and EXB skew is taken as one difference, because a single edge time is kept to 10 ps only.
@@ -126,6 +131,17 @@ meas tran tp1er when v(p1e)=$&vmid rise=1 from=29.9u to=31u
 meas tran skew_on trig v(exb) val=$&vexmid fall=1 td=24.9u targ v(ex) val=$&vexmid rise=1 td=24.9u
 meas tran skew_off trig v(exb) val=$&vexmid rise=1 td=29.9u targ v(ex) val=$&vexmid fall=1 td=29.9u
 meas tran tpdf when v(pd)=$&vmid fall=1
+
+* time the ends (10 or 90 %) of the edges whose order the switches rely on
+meas tran tpstb_end when v(pstb)=$&vhigh rise=1 from=24.9u to=26u
+meas tran tp1ef_start when v(p1e)=$&vhigh fall=1 from=24.9u to=26u
+meas tran tp1f_start when v(p1)=$&vhigh fall=1 from=24.9u to=26u
+meas tran tp1ef_end when v(p1e)=$&vlow fall=1 from=24.9u to=26u
+meas tran tp1f_end when v(p1)=$&vlow fall=1 from=24.9u to=26u
+meas tran tp2r_start when v(p2)=$&vlow rise=1 from=24.9u to=26u
+meas tran tp2er_start when v(p2e)=$&vlow rise=1 from=24.9u to=27u
+meas tran tp2ef_end when v(p2e)=$&vlow fall=1 from=29.9u to=31u
+meas tran tp2f_start when v(p2)=$&vhigh fall=1 from=29.9u to=31u
 meas tran twkf when v(wake)=$&vmid fall=1
 
 * report the reset-sample window and the delayed rise of P2E
@@ -191,6 +207,33 @@ if ( got(tpstb) & got(tp1ef) & got(tp1f) )
   end
   let pstb_lead_ns = (group_off - tpstb)*1e9
   echo "pstb_lead_ns = $&pstb_lead_ns"
+end
+
+* report the order of the edges: from the end of the first (10 % of VDD falling, 90 % rising) to the
+* start of the next (90 % falling, 10 % rising), so each switch is off before the next one moves
+if ( got(tp2ef_end) & got(tp2f_start) )
+  let p2e_order_ns = (tp2f_start - tp2ef_end)*1e9
+  echo "p2e_order_ns = $&p2e_order_ns"
+end
+if ( got(tp1ef_end) & got(tp1f_end) & got(tp2r_start) & got(tp2er_start) )
+  let p1_off = tp1f_end
+  if ( tp1ef_end > tp1f_end )
+    let p1_off = tp1ef_end
+  end
+  let p2_on = tp2r_start
+  if ( tp2er_start < tp2r_start )
+    let p2_on = tp2er_start
+  end
+  let p1_p2_order_ns = (p2_on - p1_off)*1e9
+  echo "p1_p2_order_ns = $&p1_p2_order_ns"
+end
+if ( got(tpstb_end) & got(tp1ef_start) & got(tp1f_start) )
+  let p1_start = tp1ef_start
+  if ( tp1f_start < tp1ef_start )
+    let p1_start = tp1f_start
+  end
+  let pstb_order_ns = (p1_start - tpstb_end)*1e9
+  echo "pstb_order_ns = $&pstb_order_ns"
 end
 
 * report the EX and EXB skew at mid-swing, on each PEX edge

@@ -397,7 +397,7 @@ block bench kept outside the repository while the block was designed, named as s
     stack-node wiring were taken on decks cut short at 5.6 us, whose steps differ from the whole decks', so
     they measured the rate at that one trip and not the fix. Open (signoff/pending).
 
-## The transients' stops, ended (spice/clkgen.spice, spice/drv.spice)
+## The transients' stops at reltol 1e-4, held off (spice/clkgen.spice, spice/drv.spice)
 70. Entry 69's fixes left four stops in the clean-clone run of commit 69a5f4a. Read again with a
     wrapper around the kit's MOS model that prints, for each Newton iteration, the instances whose
     terminals lie furthest outside the supplies (a diagnostic in build/, never in the project):
@@ -424,7 +424,11 @@ block bench kept outside the repository while the block was designed, named as s
     already next to the output; a review put it back, and with it the 30 offset samples at tt (3
     sigma -1.677 to +1.532 fF), the wake-up at slow (14.9 us) and the clock bench at slow (reset
     window 1.409 us) completed with no stop (`signoff sim signoff/flacap.toml BENCH`, schematic
-    blocks with the extracted core); the channel was not run again with it.
+    blocks with the extracted core); the channel was not run again with it. The change holds the stops off
+    only at the tightest settings (reltol 1e-4 with a 10 ns maximum step): with reltol 1e-3, 8 of
+    the 30 offset samples at tt stopped (five in the supply ramp, three at the RS and P2E trips),
+    and so did the channel at slow (0.26 us) and at fast (16.4 us), each by hand on the decks of
+    the whole run of commit d8784be (entry 72).
 
 ## The run time-out (signoff/flacap.toml)
 71. The clean-clone `.ci/run` of commit e0d9faf had no "timestep too small" in any log (the 30
