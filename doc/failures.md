@@ -428,7 +428,7 @@ block bench kept outside the repository while the block was designed, named as s
     only at the tightest settings (reltol 1e-4 with a 10 ns maximum step): with reltol 1e-3, 8 of
     the 30 offset samples at tt stopped (five in the supply ramp, three at the RS and P2E trips),
     and so did the channel at slow (0.26 us) and at fast (16.4 us), each by hand on the decks of
-    the whole run of commit d8784be (entry 72).
+    the whole run of commit d8784be (entry 73).
 
 ## The run time-out (signoff/flacap.toml)
 71. The clean-clone `.ci/run` of commit e0d9faf had no "timestep too small" in any log (the 30
@@ -442,3 +442,20 @@ block bench kept outside the repository while the block was designed, named as s
     alone), about 650 before. That run took 5209 s and 31,157 CPU-seconds. Fix: the channel and
     self-test benches may take 60 minutes (minutes = 60). Not yet shown by a whole run; the CPU
     budget stays open (signoff/pending, ci_time).
+
+## The OTA's headroom over the whole range (benches/headroom.sp)
+72. The headroom bench, which holds the OTA's outputs at 0.36 and 0.72 V (both ways round) with
+    servos that null the holding currents and reads each output-branch device's Vds - Vdsat,
+    found the branches short of 20 mV: -29.3 mV at ff, 1.08 V, 85 C (PMOS cascode xm6) and
+    -22.4 mV at ss, 1.32 V, -40 C (NMOS cascode xm7), and -8.6 mV at tt, 1.08 V, 85 C (`signoff
+    sim signoff/flacap.toml headroom --corner C`, schematic OTA and bias). Cause: at ff, 1.08 V,
+    85 C the PMOS source and cascode need 0.323 V of the 0.36 V above the output, and the NMOS
+    cascode's source sits at the boost device xmb1's Vgs (0.187 V at ff, 85 C to 0.287 V at ss,
+    -40 C), which no bias line sets. Three bias-only changes were tried: VBPC's triode device at
+    L = 1.0 to 1.8 um (best at 1.5 um: -22.1 mV, the PMOS side -4 mV), a resistor in its place,
+    and replicas gated by VBP, VBN or VSS. The best cost 2 dB of OTA gain (74.2 to 71.6 dB at
+    slow, loops bench), up to twice the memory (0.030 to 0.063 mV at slow) and stopped the
+    channel at fast_cap at 126.3 us, so none was kept. A sketch of the NMOS side at 80/0.5 um
+    with the cascode at 160/2 um and the boost devices at 22.5/9 um kept every NMOS margin above
+    22 mV but took the autozero loop's phase margin at slow to 58.0 deg. Open: the row needs the
+    OTA resized with its compensation and the drawn core (signoff/pending, ota_headroom).
