@@ -5,12 +5,16 @@
 .include benches/seq_reset.inc
 .include benches/supplies.inc
 
-* run CLK at 100 kHz after the supply ramp, P1 first
-vclk clks 0 pwl(0 0 {tramp} {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
+* Run CLK with the supply ramp, pulse it low twice for 0.1 us at 1.8 and 2.1 us, then at 100 kHz
+* with P2 from 5 us. The two short P2s run the wake count out, so that every sample is taken with
+* WAKE low. They come after the bias has started at every corner (1.04 us at most from PD), and
+* they are too short for P2E, RS or PEX.
+vclk clks 0 pwl(0 0 {tramp} {vdd} 1.8u {vdd} 1.802u 0 1.9u 0 1.902u {vdd} 2.1u {vdd} 2.102u 0
++ 2.2u 0 2.202u {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
 rclk clks clk 100
 
-* hold PD until 1 us and the self-test idle
-vpd pds 0 pwl(0 0 {tramp} {vdd} 1u {vdd} 1.002u 0)
+* hold PD until 0.6 us and the self-test idle
+vpd pds 0 pwl(0 0 {tramp} {vdd} 0.6u {vdd} 0.602u 0)
 rpd pds pd 1k
 vst sts 0 0
 rst sts st 1k
@@ -18,22 +22,24 @@ rst sts st 1k
 vrst rsts 0 0
 rrst rsts rst_n 1k
 
-* move the sensor trims 1 us into P1 of each period: dC = 0 (in WAKE), -30, 0, +30, then -60 five
-* times, +60 five times, -60 twice, then -60 and +60 at Cp = 2 pF
-vtt1 tt1 0 pwl(0 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
-vtt2 tt2 0 pwl(0 1 11u 1 11.01u 0 21u 0 21.01u 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
-vtt3 tt3 0 pwl(0 0 31u 0 31.01u 1 41u 1 41.01u 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
-vtt4 tt4 0 pwl(0 0 91u 0 91.01u 1 141u 1 141.01u 0 171u 0 171.01u 1)
-vtb1 tb1 0 pwl(0 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
-vtb2 tb2 0 pwl(0 1 31u 1 31.01u 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
-vtb3 tb3 0 pwl(0 0 11u 0 11.01u 1 21u 1 21.01u 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
-vtb4 tb4 0 pwl(0 0 41u 0 41.01u 1 91u 1 91.01u 0 141u 0 141.01u 1 171u 1 171.01u 0)
+* Move the sensor trims 1 us into P1 of each period. The samples (P2 from 5 us, every 10 us) take
+* dC = -30, 0, +30, then -60 twice, +60 three times, -60 three times, then -60 and +60 at
+* Cp = 2 pF, so that each full-scale reversal follows two samples at the old value and is judged
+* against the sample two periods after it.
+vtt1 tt1 0 pwl(0 1 31u 1 31.01u 0 51u 0 51.01u 1 81u 1 81.01u 0 121u 0 121.01u 1)
+vtt2 tt2 0 pwl(0 0 11u 0 11.01u 1 31u 1 31.01u 0 51u 0 51.01u 1 81u 1 81.01u 0 121u 0 121.01u 1)
+vtt3 tt3 0 pwl(0 0 21u 0 21.01u 1 31u 1 31.01u 0 51u 0 51.01u 1 81u 1 81.01u 0 121u 0 121.01u 1)
+vtt4 tt4 0 pwl(0 0 51u 0 51.01u 1 81u 1 81.01u 0 121u 0 121.01u 1)
+vtb1 tb1 0 pwl(0 1 51u 1 51.01u 0 81u 0 81.01u 1 121u 1 121.01u 0)
+vtb2 tb2 0 pwl(0 1 21u 1 21.01u 0 31u 0 31.01u 1 51u 1 51.01u 0 81u 0 81.01u 1 121u 1 121.01u 0)
+vtb3 tb3 0 pwl(0 1 11u 1 11.01u 0 31u 0 31.01u 1 51u 1 51.01u 0 81u 0 81.01u 1 121u 1 121.01u 0)
+vtb4 tb4 0 pwl(0 0 31u 0 31.01u 1 51u 1 51.01u 0 81u 0 81.01u 1 121u 1 121.01u 0)
 * c0ff is the sensor's rest capacitance per side (500 fF, for which Ccc is sized)
 .param c0ff=500
 xsens ex sp sn 0 tt1 tt2 tt3 tt4 tb1 tb2 tb3 tb4 bench_sensor c0={c0ff*1e-15}
 
 * add a second 1 pF on each sense node for the last two periods
-vcp2 cp2 0 pwl(0 0 161u 0 161.01u 1)
+vcp2 cp2 0 pwl(0 0 111u 0 111.01u 1)
 ccp2p sp cp2p 1p
 ccp2n sn cp2n 1p
 scp2p cp2p 0 cp2 0 bench_sw
@@ -46,16 +52,16 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * The input pair's nodes carry the extracted core's net names (xota_c1, xota_c2, xota_ts).
-.save v(outp) v(outn) v(sp) v(sn) v(xdut.cap) v(xdut.can) v(xdut.pex) i(vvdd)
+.save v(outp) v(outn) v(sp) v(sn) v(xdut.cap) v(xdut.can) v(xdut.pex) v(xdut.wake) v(vdd) i(vvdd)
 .save v(xdut.xca.xcore.xota_c1) v(xdut.xca.xcore.xota_c2) v(xdut.xca.xcore.xota_ts)
-.tran 50n 185u 0 10n uic
+.tran 50n 135u 0 10n uic
 
 .control
 run
 
 * mark every measure missing until it succeeds, because a failed one keeps its old value
 define got(x) (x lt 1e98)
-foreach name hm30 hzero hp30 hm60 hup hp60 hdown hm60b hcpm60 hcpp60 tpex cm0 cmdevmax ivdd
+foreach name hm30 hzero hp30 hm60 hup hp60 hdown hm60b hcpm60 hcpp60 tpex cm0 cmdevmax ivdd wakemax
   let $name = 1e99
 end
 foreach name tpexup tpexdown caupbase caupbaseref caupref caup caupend tcaup shup shupend tshup
@@ -76,68 +82,83 @@ set wr_singlescale
 set wr_vecnames
 wrdata channel_wave.txt vout vca v(xdut.pex)
 
+* check that WAKE stays low from the first sample's P1 on, or else judge nothing
+echo "channel: checking WAKE"
+let half = vecmax(v(vdd))/2
+meas tran wakemax max v(xdut.wake) from=2.5u to=134.9u
+let wakelow = got(wakemax)*(wakemax lt half)
+if wakelow
+  echo "channel: WAKE is low from 2.5 us"
+else
+  echo "channel: WAKE is high after 2.5 us, so no sample is judged"
+end
+
 * read the held samples 0.1 us before CLK falls
 echo "channel: reading the held samples"
-meas tran hm30 find vout at=24.9u
-meas tran hzero find vout at=34.9u
-meas tran hp30 find vout at=44.9u
-meas tran hm60 find vout at=94.9u
-meas tran hup find vout at=104.9u
-meas tran hp60 find vout at=144.9u
-meas tran hdown find vout at=154.9u
-meas tran hm60b find vout at=164.9u
-meas tran hcpm60 find vout at=174.9u
-meas tran hcpp60 find vout at=184.9u
+if wakelow
+  meas tran hm30 find vout at=14.9u
+  meas tran hzero find vout at=24.9u
+  meas tran hp30 find vout at=34.9u
+  meas tran hup find vout at=64.9u
+  meas tran hp60 find vout at=84.9u
+  meas tran hdown find vout at=94.9u
+  meas tran hm60 find vout at=114.9u
+  meas tran hcpm60 find vout at=124.9u
+  meas tran hcpp60 find vout at=134.9u
+end
+
+* the settled -60 fF point also judges the fall to -60 fF
+let hm60b = hm60
 
 * Settling is judged in the first sample after each full-scale reversal, against a settled sample
 * at the same dC at the same point of its period, so that what is left at the end of P2 counts.
 * CAP-CAN is judged on its change from 20 ns before PEX, because the S&H holds only that change,
 * and CAP-CAN's reset level carries a few tenths of a mV of the last samples.
 echo "channel: timing the settling after each reversal"
-meas tran tpexup when v(xdut.pex)=0.6 rise=1 from=95u to=97.5u
-meas tran tpexdown when v(xdut.pex)=0.6 rise=1 from=145u to=147.5u
+if wakelow
+  meas tran tpexup when v(xdut.pex)=0.6 rise=1 from=55u to=57.5u
+  meas tran tpexdown when v(xdut.pex)=0.6 rise=1 from=85u to=87.5u
+end
 
-* time the rise to +60 fF against the fifth +60 fF sample, 40 us later
+* time the rise to +60 fF against the third +60 fF sample, 20 us later
 if got(tpexup)
   let tbase = tpexup - 20n
-  let tbaseref = tbase + 40u
+  let tbaseref = tbase + 20u
   meas tran caupbase find vca at=$&tbase
   meas tran caupbaseref find vca at=$&tbaseref
-  meas tran caupref find vca at=139.98u
-  meas tran caupend find vca at=99.98u
+  meas tran caupref find vca at=79.98u
+  meas tran caupend find vca at=59.98u
   let caup = caupref - caupbaseref + caupbase
   let eca = abs(vca - caup)
-  meas tran tcaup when eca=0.36m cross=last from=$&tpexup to=99.98u
-end
-meas tran shup find vout at=139.98u
-meas tran shupend find vout at=99.98u
-let esh = abs(vout - shup)
-if got(tpexup)
-  meas tran tshup when esh=0.36m cross=last from=$&tpexup to=99.98u
+  meas tran tcaup when eca=0.36m cross=last from=$&tpexup to=59.98u
+  meas tran shup find vout at=79.98u
+  meas tran shupend find vout at=59.98u
+  let esh = abs(vout - shup)
+  meas tran tshup when esh=0.36m cross=last from=$&tpexup to=59.98u
 end
 
-* time the fall to -60 fF against the next -60 fF sample, 10 us later
+* time the fall to -60 fF against the third -60 fF sample, 20 us later
 if got(tpexdown)
   let tbase = tpexdown - 20n
-  let tbaseref = tbase + 10u
+  let tbaseref = tbase + 20u
   meas tran cadownbase find vca at=$&tbase
   meas tran cadownbaseref find vca at=$&tbaseref
-  meas tran cadownref find vca at=159.98u
-  meas tran cadownend find vca at=149.98u
+  meas tran cadownref find vca at=109.98u
+  meas tran cadownend find vca at=89.98u
   let cadown = cadownref - cadownbaseref + cadownbase
   let eca = abs(vca - cadown)
-  meas tran tcadown when eca=0.36m cross=last from=$&tpexdown to=149.98u
-end
-meas tran shdown find vout at=159.98u
-meas tran shdownend find vout at=149.98u
-let esh = abs(vout - shdown)
-if got(tpexdown)
-  meas tran tshdown when esh=0.36m cross=last from=$&tpexdown to=149.98u
+  meas tran tcadown when eca=0.36m cross=last from=$&tpexdown to=89.98u
+  meas tran shdown find vout at=109.98u
+  meas tran shdownend find vout at=89.98u
+  let esh = abs(vout - shdown)
+  meas tran tshdown when esh=0.36m cross=last from=$&tpexdown to=89.98u
 end
 
 * time PEX in the settled +60 fF period
-meas tran tpex when v(xdut.pex)=0.6 rise=1 from=135u to=137.5u
-meas tran shfinal find vout at=139.98u
+if wakelow
+  meas tran tpex when v(xdut.pex)=0.6 rise=1 from=75u to=77.5u
+  meas tran shfinal find vout at=79.98u
+end
 
 * measure the input common-mode shift from 20 ns before that edge to the end of P2
 let cmin = (v(sp) + v(sn))/2
@@ -146,10 +167,10 @@ if got(tpex)
   let tafter = tpex + 0.5u
   meas tran cm0 find cmin at=$&tbefore
   let cmdev = abs(cmin - cm0)
-  meas tran cmdevmax max cmdev from=$&tafter to=139.98u
+  meas tran cmdevmax max cmdev from=$&tafter to=79.98u
 end
 
-* scan every PEX edge of the sampled periods (P2 from 15 to 180 us) for the input pair's lowest
+* scan every PEX edge of the sampled periods (P2 from 5 to 130 us) for the input pair's lowest
 * Vds, from 20 ns before the edge to 0.5 us after; the loops bench prints the pair's Vdsat
 * The common-mode spike is taken at the rising edges only, because at a falling edge P1 closes the
 * autozero within 20 ns and moves the sense nodes to the output common mode.
@@ -160,8 +181,8 @@ let satmin = 1e99
 let spikemax = 0
 let edges = 0
 let rising = 1
-let tsearch = 15e-6
-while tsearch lt 181e-6
+let tsearch = 5e-6
+while wakelow*(tsearch lt 131e-6)
   let tsearchend = tsearch + 2.5e-6
   foreach name tedge tend edgecm edgesat1 edgesat2 edgespike
     let $name = 1e99
@@ -197,7 +218,9 @@ while tsearch lt 181e-6
 end
 
 * average the supply current over five periods
-meas tran ivdd avg i(vvdd) from=20u to=70u
+if wakelow
+  meas tran ivdd avg i(vvdd) from=20u to=70u
+end
 
 * print each figure only when every measure that it needs succeeded
 if got(hm30)*got(hzero)*got(hp30)*got(hm60)*got(hp60)
@@ -267,12 +290,12 @@ if got(ivdd)*(tstop gt 70e-6)
   print i_active_ua
 end
 
-if got(cm0)*got(cmdevmax)*(tstop gt 139.98e-6)
+if got(cm0)*got(cmdevmax)*(tstop gt 79.98e-6)
   let cm_excursion_mv = cmdevmax*1000
   print cm_excursion_mv
 end
 
-if edges eq 34
+if edges eq 26
   let cm_edge_peak_mv = spikemax*1000
   let edge_vds_min_mv = satmin*1000
   print cm_edge_peak_mv edge_vds_min_mv

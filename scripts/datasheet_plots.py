@@ -128,10 +128,10 @@ def plot_settling(run_dir, out):
     import matplotlib.pyplot as plt
     columns = wave(read_text(os.path.join(run_dir, "channel", "tt", "channel_wave.txt")))
     time = columns["time"]
-    window = [i for i, t in enumerate(time) if 95.5e-6 <= t <= 100.0e-6]
+    window = [i for i, t in enumerate(time) if 55.5e-6 <= t <= 60.0e-6]
     if not window:
-        raise BadInput("the waveform does not cover 95.5 to 100 us")
-    print(f"settling: {len(window)} samples from 95.5 to 100 us")
+        raise BadInput("the waveform does not cover 55.5 to 60 us")
+    print(f"settling: {len(window)} samples from 55.5 to 60 us")
     final_ca = columns["vca"][window[-1]]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for name, label, color in (("vout", "OUTP - OUTN", "C0"), ("vca", "CAP - CAN", "C1")):
@@ -146,7 +146,7 @@ def plot_settling(run_dir, out):
     bottom.set_ylim(-2, 2)
     for edge in (-0.36, 0.36):
         bottom.axhline(edge, color="0.5", lw=0.8, ls="--")
-    bottom.set_xlabel("time (us), first +60 fF sample after -60 fF, PEX near 96.4 us")
+    bottom.set_xlabel("time (us), first +60 fF sample after -60 fF, PEX near 56.4 us")
     bottom.set_ylabel("from final (mV)")
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()

@@ -65,3 +65,28 @@ def test_sweep_points_from_the_model_table():
 def test_sweep_points_fail_without_rows():
     with pytest.raises(plots.BadInput):
         plots.sweep_points("Model linearity sweep\nnothing here\n")
+
+
+def write_channel_wave(run_dir, start, stop):
+    folder = run_dir / "channel" / "tt"
+    folder.mkdir(parents=True)
+    lines = [" time vout vca v(xdut.pex)"]
+    for k in range(101):
+        time = start + (stop - start) * k / 100
+        lines.append(f" {time:.6e} 0.36 0.36 0")
+    (folder / "channel_wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_settling_plot_reads_the_first_rise_after_the_fall(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    write_channel_wave(tmp_path, 54e-6, 61e-6)
+    out = tmp_path / "settling.png"
+    assert plots.plot_settling(str(tmp_path), str(out)) == pytest.approx(0.36)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_settling_plot_fails_outside_its_window(tmp_path):
+    write_channel_wave(tmp_path, 90e-6, 101e-6)
+    with pytest.raises(plots.BadInput):
+        plots.plot_settling(str(tmp_path), str(tmp_path / "settling.png"))

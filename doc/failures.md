@@ -459,3 +459,85 @@ block bench kept outside the repository while the block was designed, named as s
     with the cascode at 160/2 um and the boost devices at 22.5/9 um kept every NMOS margin above
     22 mV but took the autozero loop's phase margin at slow to 58.0 deg. Open: the row needs the
     OTA resized with its compensation and the drawn core (signoff/pending, ota_headroom).
+
+## The transients at reltol 1e-3 (benches/supplies.inc)
+73. With reltol 1e-3 in place of 1e-4 (10 ns maximum step kept) 8 of the 30 offset samples at tt
+    stopped with "timestep too small" (samples 12, 14, 21, 23 and 24 at 0.175 to 0.19 us in the
+    supply ramp; 6, 7 and 29 at 5.2 to 6.5 us), and the clock bench at the crossing ff_low_vdd
+    read wake_us = 9.015 against 19.015 us. Each was read with a wrapper around the kit's PSP
+    model that prints, for every Newton iteration, the instances whose terminals lie furthest
+    outside the supplies (kept in build/, never in the project). Three causes:
+    - Supply ramp. At VDD = 0.41 to 0.46 V the WAKE counter's flip-flops (xq0, xq1), their reset
+      rst and their clock p1c all resolve within one 10 ns step, while the PMOS stack node of
+      each slave's reset NOR2 and the NMOS stack node of each master's reset NAND2 float at 0.16
+      to 0.2 V (both devices off in reset). The first iterate out of the rails was always in
+      the counter (the NOR2 stack node at 3.3 or -4.7 V, s1 at -7.0 V, m1 at 17.9 V); later
+      iterates reached 1e5 V in drv, wcomp and the S&H, and then NaN. Fix: the bench's VDD
+      ramp has a corner every tramp/100 while VDD crosses 0.2 to 0.7 of its value, so the step
+      stays at 5 ns there. No sample stopped in the ramp (30 of 30 at tt, `stop when` at
+      0.3 us and whole runs). Tried and not kept: holding the counter's clock high through PD
+      (xc4 a NAND2 of p1kb and pdb), which left 2 of 30 stops in the ramp, now in drv's
+      injection latch and the S&H's OTA.
+    - Self-timed edges. The fall of P1 (5.02 us), the P2E trip (5.2 us) and the RS trip (6.4
+      to 6.5 us) each start inside a 10 ns step, where a slow node (a cg_dly or cg_ramp
+      output) crosses a threshold, and the whole chain behind it switches in that step. In
+      sample 6 the iterates took rsk to -4.5 V, xa5's stack node to 3.2 V and the S&H's rsb to
+      -198 V, and the next one was NaN. This is the kit model's lack of a limit on a Newton
+      step, and no change of the circuit ended it; each change moved the stops to other
+      samples. With the ramp fix: 5 of 30 (samples 10, 12, 13, 14, 21); with 100 fF in place
+      of 20 fF on cg_ramp's output: 2 of 30 (runs cut at 6.6 us); with chgtol 1e-15: 2 of 30;
+      with a 5 ns maximum step: 1 of 30.
+    - Counter miscount at ff_low_vdd. While p1c was steady high, the master of xq0 went from 0
+      to VDD in one 1 ns step at 5.017 us, and the slave, transparent, passed it on, so WAKE
+      fell one period early. The master node is neither floating nor charge-shared: its
+      feedback gate is on and the NAND2's stack node is on VSS. In that step, where P1's fall
+      starts, one Newton iterate drove p1c to -4.9 V, the clock inverters opened the master's
+      input gate within the iteration, and the latch settled in its other state. The step's
+      error test accepted it, even with chgtol 1e-15. With the ramp fix, with a 5 ns step,
+      with chgtol 1e-15, with a 14 ns master-to-slave delay (cg_dly l = 5 um) and with 10 fF on
+      m1 and s1 it still read 9.015 to 9.031 us. At reltol 3e-4 the same flip came at each fall
+      of P1 from the second on, in a 0.56 ns step, and WAKE never fell in 31 us. At reltol 1e-4
+      it reads 19.015 us, with and without the ramp fix.
+    Reltol 1e-3 took 39 % fewer Newton iterations than 1e-4 on the offset deck (6,300 against
+    10,300, five samples at tt run alternately), but it ends neither the stops at self-timed
+    edges nor the miscount, so the benches keep reltol 1e-4 at a 10 ns step. The channel at fast
+    took 421 CPU-seconds at reltol 1e-3 against 771 at 1e-4 with the same figures, but the
+    channel at slow stopped at reltol 1e-3 at 115.1 us, at a P2E trip. A 50 ns step at
+    reltol 1e-4 stopped 6 of the first 10 samples at the RS and P2E trips. With the ramp fix
+    at reltol 1e-4, the 30 offset samples at tt finish (3 sigma -1.677 to +1.532 fF; samples 1
+    to 5 within 3e-5 fF of their figures without it), and so do the channel at tt, slow and
+    fast (memory 0.018, 0.030 and 0.017 mV), the wake-up at tt, slow and fast (14.9 us each),
+    and the clock bench at tt, slow, fast and ff_low_vdd (at tt every figure as without it)
+    (`signoff sim` with a copy of signoff/flacap.toml, schematic blocks with the extracted
+    core).
+
+## Samples judged after WAKE (benches/offset.sp, benches/channel.sp)
+74. The offset row and the channel bench's -30 fF point were judged on samples taken while WAKE
+    was high. WAKE falls at the second rise of P1 after PD, and in each of its P2s the CMFB
+    capacitors are set across VCM and VBN, which is not normal operation. The offset bench read
+    the first sample after PD (P2 from 5 us, WAKE high until 20 us), and the channel's -30 fF
+    sample had P2 from 15 us. Fix: both decks release PD at 0.6 us and pulse CLK low for 0.1 us
+    at 1.8 and 2.1 us, after the bias has started at every corner, which runs the wake count out
+    with no P2E, RS or PEX. Each deck prints no figure when WAKE is high after 2.5 us. The offset
+    deck still judges P2 from 5 to 10 us, and the channel judges each full-scale reversal after
+    two samples at the old value, against the sample two periods later (135 us, from 185). At tt
+    (extracted core, `signoff sim signoff/flacap.toml BENCH --corner tt`) the 30 offsets moved by
+    at most 0.0026 fF (3 sigma -1.677 to +1.532 fF, as before), and the channel read 5.9968
+    mV/fF, 0.130 % of full scale, 0.851 us settling and 0.0129 mV memory, against 5.9970,
+    0.129 %, 0.854 us and 0.0184 mV. The four short CLK edges cost about 280 time points each,
+    so an offset run takes 3525 time points against 2390 (81 against 48 CPU-seconds a sample,
+    with other runs on the machine): normal operation costs the offset row about 14 units of the
+    CPU budget. The channel takes 29,910 against 39,572.
+75. With the judged P2 from 4 to 9 us (a 9.4 us offset run), mismatch sample 27 at tt stopped with
+    "timestep too small" (node vdd) at 5.452 us, between the fall of RS and the rise of PEX, in
+    two runs of the same deck; it completes with P2 from 5 us. The stop depends on the step
+    history at that edge, as in entries 64, 69, 70 and 73, so the offset deck keeps P2 from 5 us.
+76. The planted fault ccc_on_ex stopped the 135 us channel bench at tt with "timestep too small"
+    (node vdd) at 96.47 us, at the rise of PEX, in two runs of the same deck, so channel_tt had
+    no figure under it. The fault lifts the sense nodes' common mode by about 380 mV at each PEX
+    rise, and the input pair's Vds falls to about 24 mV. Fix: the offset deck prints the pair's
+    lowest Vds from 20 ns before the PEX rise to 0.5 us after it (edge_vds_min_mv), and the row
+    input_headroom holds it at 150 mV or more, the pair's largest Vdsat over the corners (92,
+    122 and 150 mV at slow, tt and fast, loops bench). The design reads 287, 306 and 294 mV at
+    tt, slow and fast, and the fault 23.6, 18.9 and 35.2 mV, each from one
+    nominal run of the offset bench.
