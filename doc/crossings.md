@@ -36,7 +36,7 @@ or pass the bench list, for example `make -j2 crossings CROSS_BENCHES="clock cha
 | clkgen, drv | `benches/clock.sp` | every phase edge under the real gate loads, 31 us |
 | latch | `benches/latch_offset.sp` | the latch alone resolves a 0.12 mV ramp, 5 us |
 | wcomp | `benches/selftest.sp` | the only bench that drives the ladder, strobe gating and SR latches |
-| sh, clkgen in the channel | `benches/channel.sp` | memory and settling after full-scale reversals, 185 us |
+| sh, clkgen in the channel | `benches/channel.sp` | memory and settling after full-scale reversals, 135 us |
 
 The self-test bench is long (95 us of the whole channel with the sequencer), but no shorter bench
 exercises wcomp, and it holds the rows selftest_step and selftest_pass. The latch offset bench is
@@ -69,35 +69,44 @@ again on the current circuit, and every run finished.
 
 ### Clock and excitation
 
-These runs were made on the circuit of commit ce97043, one crossing at a time with `signoff sim
-build/crossings/crossings.toml clock --corner CROSSING`, before VBPC's drop device was shortened
-and before 5 fF of wiring was put on clkgen's stack nodes; they were not run again. The limits on RS are the project's rows
-reset_window and reset_gap. The strobe lead and the P1 to P2 gap are the order that clkgen must
-keep (PSTB at least 10 ns ahead of the P1 group, and P2 at least 5 ns after it). P2E must rise
-inside RS and fall before P2, so p2e_rs_us and p2e_lead_ns must be positive, and transfer_us is
+These runs were made on the circuit of commit abd8c92 with `make -j2 crossings
+CROSS_BENCHES=clock` (schematic clkgen, drv and bias with their loads, reltol 1e-4 and a 10 ns
+maximum step, as in CI), and every run finished. The limits are the project's rows:
+reset_window and reset_gap on RS, and p2e_order, p1_p2_order and pstb_order on the order of the
+switch phases. Those three are taken from the end of one edge (10 % of VDD falling, 90 % rising)
+to the start of the next (90 % falling, 10 % rising), so a positive figure means that the first
+switch is fully off before the next one starts to move. The lead and gap figures are the same
+edges at mid-swing. P2E must rise inside RS, so p2e_rs_us must be positive, and transfer_us is
 the time from PEX to the fall of P2E.
 
 | figure | limit | ss_hot | ff_low_vdd | ff_cold | ss_cold_rc_bcs | ff_hot_rc_wcs |
 |---|---|---|---|---|---|---|
-| rs_width_us | 1.0 to 2.0 | 1.411 | 1.478 | 1.410 | 1.042 | 1.882 |
-| rs_pex_gap_ns | >= 20 | 57.4 | 50.6 | 26.7 | 37.1 | 42.4 |
-| p2e_delay_us |  | 0.194 | 0.200 | 0.189 | 0.146 | 0.251 |
+| rs_width_us | 1.0 to 2.0 | 1.413 | 1.480 | 1.412 | 1.044 | 1.884 |
+| rs_pex_gap_ns | >= 20 | 59.85 | 52.28 | 27.58 | 38.91 | 43.64 |
+| p2e_order_ns | >= 0 | 3.76 | 3.11 | 1.80 | 2.71 | 2.52 |
+| p1_p2_order_ns | >= 0 | 11.53 | 9.45 | 5.58 | 8.66 | 7.60 |
+| pstb_order_ns | >= 0 | 21.35 | 17.81 | 10.52 | 15.78 | 14.47 |
+| p2e_delay_us |  | 0.195 | 0.200 | 0.190 | 0.146 | 0.252 |
 | p2e_rs_us |  | 1.22 | 1.28 | 1.22 | 0.90 | 1.63 |
-| transfer_us |  | 3.50 | 3.44 | 3.55 | 3.90 | 3.05 |
-| gap_p1_p2_ns | >= 5 | 11.18 | 9.20 | 5.45 | 8.40 | 7.42 |
-| gap_p2_p1_ns |  | 11.94 | 9.66 | 5.75 | 9.20 | 7.74 |
-| p1e_lead_ns |  | 3.85 | 3.16 | 1.86 | 2.86 | 2.55 |
-| p2e_lead_ns |  | 3.71 | 3.07 | 1.79 | 2.70 | 2.49 |
-| pstb_lead_ns | >= 10 | 20.68 | 17.34 | 10.25 | 15.31 | 14.09 |
-| ex_skew_rise_ns |  | 0.011 | 0.021 | 0.008 | 0.179 | 0.202 |
-| ex_skew_fall_ns |  | 0.001 | 0.021 | 0.017 | 0.167 | 0.214 |
-| wake_us | about 19 (two periods) | 19.02 | 9.01 | 19.01 | 19.01 | 19.01 |
+| transfer_us |  | 3.49 | 3.44 | 3.54 | 3.89 | 3.05 |
+| gap_p1_p2_ns |  | 11.76 | 9.62 | 5.69 | 8.87 | 7.74 |
+| gap_p2_p1_ns |  | 12.59 | 10.10 | 6.01 | 9.71 | 8.08 |
+| p1e_lead_ns |  | 4.14 | 3.37 | 1.97 | 3.08 | 2.71 |
+| p2e_lead_ns |  | 3.95 | 3.25 | 1.89 | 2.88 | 2.62 |
+| pstb_lead_ns |  | 21.49 | 17.91 | 10.59 | 15.89 | 14.55 |
+| ex_skew_rise_ns |  | 0.022 | 0.044 | 0.006 | 0.151 | 0.222 |
+| ex_skew_fall_ns |  | 0.019 | 0.031 | 0.012 | 0.178 | 0.206 |
+| wake_us | about 19 (two periods) | 19.02 | 19.02 | 19.01 | 19.02 | 19.01 |
 
 The skew of about 0.2 ns at the two rc crossings is the MIM corner of Ccc against the bench's
-fixed sensor capacitors. WAKE reads 9.01 us at ff_low_vdd, one period early. The same deck
-reads 19.01 us with reltol 1e-5, and also with a 1 ns maximum step, so the early count comes
-from the transient's tolerance and not from the circuit. In the failing run a node of the
-counter's master latch jumps from 0 V to VDD within one time step while its clock is steady.
+fixed sensor capacitors. WAKE falls after two periods at every crossing. On the circuit of
+commit ce97043 it read 9.01 us at ff_low_vdd, one period early. The same miscount comes back
+on the current circuit with reltol 1e-3 (9.015 us) or 3e-4 (WAKE never falls), and was read
+there: a Newton iterate at the start of P1's fall drove the counter's clock to -4.9 V, and the
+master latch of its first flip-flop settled in its other state within the iteration while its
+clock was steady. That node is held by its feedback gate and its NAND2's stack node is on VSS,
+so the flip is the simulator's, not a floating node, and it is one reason why the benches keep
+reltol 1e-4 (doc/failures.md, entry 73).
 
 ### Channel
 
@@ -125,8 +134,9 @@ settled within 0.36 mV there: the OTA's PMOS output cascode was in triode at 0.7
 - The channel's transient stopped with "timestep too small" at ss_hot in its runs of commits
   d114e12 (156.5 us) and 69a5f4a (106.5 us), and at ss_cold_rc_bcs in the run of commit
   d114e12 (35.2 us), at RS and P2E trips (doc/failures.md, entry 69).
-- The bias, loops, comparator, self-test and clock runs above were not repeated after VBPC's
-  change, which moves the OTA's operating point (its gain at slow from 77.7 to 74.2 dB).
+- The bias, loops, comparator and self-test runs above were not repeated after VBPC's change,
+  which moves the OTA's operating point (its gain at slow from 77.7 to 74.2 dB), nor was the
+  channel run again after its bench was cut to 135 us.
 
 ## Where margins are thin
 
@@ -134,7 +144,7 @@ settled within 0.36 mV there: the OTA's PMOS output cascode was in triode at 0.7
   1.04 us at ss 1.08 V -40 C with res and cap bcs, against 1 us. The RC ramp tracks the rppd
   and MIM corners, which these two crossings push the same way. The transfer still has 3.05 us
   there.
-- At ff_cold PSTB leads the P1 group by 10.25 ns against 10 ns, and P2 rises 5.45 ns after P1
-  falls against 5 ns.
+- At ff_cold P2E is fully off 1.80 ns before P2 starts to fall, the smallest of the order
+  figures, and P2 starts to rise 5.58 ns after P1 is fully off.
 - The CA autozero loop had 63.1 deg at ss_cold_rc_bcs, where the low rppd value moves the
   zero of the load resistor up.
