@@ -5,23 +5,27 @@
 .include spice/seq.spice
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
 
-* run CLK at 100 kHz after the supply ramp, P1 first
-vclk clks 0 pwl(0 0 {tramp} {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
+* Run CLK with the supply ramp, pulse it low twice for 0.1 us at 1.8 and 2.1 us, then at 100 kHz
+* with P2 from 5 us. The two short P2s run the wake count out, and their P1 rises clock ST through
+* the synchroniser, so the self-test starts at the first full period. They come after the bias
+* has started at every corner (1.04 us at most from PD), and are too short for P2E, RS or PEX.
+vclk clks 0 pwl(0 0 {tramp} {vdd} 1.8u {vdd} 1.802u 0 1.9u 0 1.902u {vdd} 2.1u {vdd} 2.102u 0
++ 2.2u 0 2.202u {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 15u {vdd}) r=5u
 rclk clks clk 100
 
-* hold PD until 1 us
-vpd pds 0 pwl(0 0 {tramp} {vdd} 1u {vdd} 1.002u 0)
+* hold PD until 0.6 us
+vpd pds 0 pwl(0 0 {tramp} {vdd} 0.6u {vdd} 0.602u 0)
 rpd pds pd 1k
 
-* pulse RST_N low from 0.7 to 2 us, as a tester resets the part
+* pulse RST_N low from 0.55 to 1.5 us, as a tester resets the part
 * The RTL resets on an event (a fall of RST_N or a CLK rise), so a level alone resets nothing.
-vrst rsts 0 pwl(0 0 {tramp} {vdd} 0.7u {vdd} 0.702u 0 2u 0 2.002u {vdd})
+vrst rsts 0 pwl(0 0 {tramp} {vdd} 0.55u {vdd} 0.552u 0 1.5u 0 1.502u {vdd})
 rrst rsts rst_n 1k
 
-* start the self-test with ST from 3 to 15 us
-* The synchroniser sees it at the 10 and 20 us edges, so the sequencer sets ZERO at 30 us, +40 fF
-* at 50 us and -40 fF at 70 us, and DONE rises at 90 us.
-vst sts 0 pwl(0 0 3u 0 3.002u {vdd} 15u {vdd} 15.002u 0)
+* start the self-test with ST from 1.6 to 12 us
+* The synchroniser sees it at the 1.9 and 2.2 us rises, so the sequencer sets ZERO at 10 us, +40 fF
+* at 30 us and -40 fF at 50 us, and DONE rises at 70 us.
+vst sts 0 pwl(0 0 1.6u 0 1.602u {vdd} 12u {vdd} 12.002u 0)
 rst sts st 1k
 
 * set the sensor to its rest offset (rest, in fF of C_top - C_bottom; 0 by default), so that
@@ -37,7 +41,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .save v(outp) v(outn) v(pass) v(done) v(xdut.inj) v(xdut.swap) v(xdut.sten) v(xdut.pstb) v(xdut.p1)
-.tran 50n 91u 0 10n uic
+.tran 50n 71u 0 10n uic
 
 .control
 run
@@ -78,7 +82,7 @@ if got(tstb)*got(tend)
 end
 
 * read PASS after DONE
-meas tran vpass find v(pass) at=90.8u
+meas tran vpass find v(pass) at=70.8u
 
 * print each figure only when every measure that it needs succeeded
 if got(vzero)*got(vpos)*got(vneg)

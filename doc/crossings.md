@@ -38,7 +38,7 @@ or pass the bench list, for example `make -j2 crossings CROSS_BENCHES="clock cha
 | wcomp | `benches/selftest.sp` | the only bench that drives the ladder, strobe gating and SR latches |
 | sh, clkgen in the channel | `benches/channel.sp` | memory and settling after full-scale reversals, 135 us |
 
-The self-test bench is long (95 us of the whole channel with the sequencer), but no shorter bench
+The self-test bench is long (71 us of the whole channel with the sequencer), but no shorter bench
 exercises wcomp, and it holds the rows selftest_step and selftest_pass. The latch offset bench is
 added because it always gives a figure, even where the self-test stops.
 

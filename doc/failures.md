@@ -541,3 +541,20 @@ block bench kept outside the repository while the block was designed, named as s
     122 and 150 mV at slow, tt and fast, loops bench). The design reads 287, 306 and 294 mV at
     tt, slow and fast, and the fault 23.6, 18.9 and 35.2 mV, each from one
     nominal run of the offset bench.
+
+## The CPU budget, fourth attempt (benches/selftest.sp)
+77. With the transients kept at reltol 1e-4 (entry 73) and the offset deck's wake count costing
+    about 1100 more time points a sample (entry 74), the budget needed other levers. The self-test
+    bench now runs the wake count out with the same two 0.1 us CLK pulses as the offset and
+    channel benches, and their P1 rises clock ST through the synchroniser, so ZERO is set at
+    10 us instead of 30 and the run ends at 71 us instead of 91. The steps moved by at most
+    0.001 mV and PASS and the code edges stayed put (239.272 and 239.284 mV at tt, 238.978 and
+    239.024 at slow, 239.337 and 239.343 at fast, against 239.273, 239.285, 238.978, 239.024,
+    239.338 and 239.344), and CPU time fell by 16 % at tt (569 against 679 CPU-seconds, other runs
+    on the machine). KLU in place of ngspice's default solver was tried on the transient decks
+    and not kept: it saved 5 to 13 % (channel at tt 618 against 645 CPU-seconds, self-test 537
+    against 569, wake-up 218 against 228) with no stop, but it moved the channel's memory at tt
+    from 0.0125 to 0.0062 mV (0.0388 to 0.0357 mV at slow), more than 1 % of that row's 0.36 mV,
+    so the memory figure would not hold within the comparison's bound. Each figure from one
+    `signoff sim` run at the corner, with a copy of signoff/flacap.toml whose options add klu for
+    the KLU runs (schematic blocks with the extracted core).
