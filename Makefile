@@ -9,7 +9,7 @@
 #   make flow                   the sequencer through the stock OpenROAD flow, and its layout picture
 #   make model-linearity        the model's 121-point sweep over +/-60 fF at typical (datasheet)
 #   make model-noise            a long noise record of the model at typical, with its spectrum (datasheet)
-#   make datasheet              the datasheet's plots and characteristics table from the last make test
+#   make datasheet              the datasheet's plots and table and the README's results table from the last make test
 #   make selftest-rest          the self-test at typical with the sensor at rest offsets (datasheet)
 #   make rest-capacitance       the channel and its model at typical with 450 and 550 fF sensors (datasheet)
 SHELL := /bin/bash
@@ -79,7 +79,7 @@ datasheet: model-linearity model-noise
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/flacap/spec build/datasheet build/model_linearity.txt
 	for plot in transfer settling wakeup corners; do cp build/datasheet/$$plot.png doc/datasheet_$$plot.png; done
 	cp build/model_noise.png doc/datasheet_noise.png
-	$(PYTHON) scripts/datasheet_table.py build/signoff/flacap/spec/values.csv doc/datasheet.md "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py build/signoff/flacap/spec/values.csv doc/datasheet.md "$(RUN)" --readme README.md
 
 selftest-rest: rtl $(CORE_GDS)
 	$(SIM) selftest --corner tt --at rest=-10,-8,-7,5,6,7,10 --out build/selftest_rest

@@ -112,3 +112,36 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("[[spec]\n")
     with pytest.raises(table.BadInput):
         table.specs("bad.toml", tmp_path)
+
+
+def results_line(rows, spec, row="memory"):
+    text = table.results(table.figures(rows), {row: spec})
+    return [c.strip() for c in text.splitlines()[2].split("|")]
+
+
+def test_results_worst_is_nearest_a_limit_in_both_orders():
+    spec = {"name": "memory", "figure": "channel.memory_mv", "max": 0.36, "unit": "mV"}
+    for order in ([("tt", "0.02"), ("slow", "0.3")], [("slow", "0.3"), ("tt", "0.02")]):
+        rows = [{"row": "memory", "where": w, "value": v} for w, v in order]
+        assert results_line(rows, spec)[3:5] == ["0.3 mV", "slow"]
+    low = {"name": "gain", "figure": "loops.ota_gain_db", "min": 67, "unit": "dB"}
+    for order in ([("tt", "80"), ("slow", "74")], [("slow", "74"), ("tt", "80")]):
+        rows = [{"row": "gain", "where": w, "value": v} for w, v in order]
+        assert results_line(rows, low, "gain")[3:5] == ["74 dB", "slow"]
+
+
+def test_results_range_picks_the_closer_end():
+    spec = {"name": "sensitivity", "figure": "channel.sensitivity_mv_ff", "min": 5.82, "max": 6.18}
+    rows = [{"row": "sensitivity", "where": "slow", "value": "5.85"},
+            {"row": "sensitivity", "where": "fast", "value": "6.1"}]
+    assert results_line(rows, spec, "sensitivity")[3:6] == ["5.85", "slow", table.CORE]
+
+
+def test_results_row_without_figure_says_so():
+    spec = {"name": "noise", "figure": "noise.noise_mv_rms", "max": 1.2}
+    assert results_line([], spec, "noise")[3] == "no figure in this run"
+
+
+def test_results_unknown_bench_fails():
+    with pytest.raises(table.BadInput):
+        table.results({}, {"x": {"name": "x", "figure": "nobench.x", "max": 1}})
