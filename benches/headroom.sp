@@ -96,6 +96,10 @@ if ( settled = 2 & found = wanted )
 else
   echo "headroom: $&settled of 2 solutions settled, $&found of $&wanted devices read"
 end
+
+* report this run's CPU time for the CI summary (scripts/cpu_report.py)
+echo "cpu ticks (user system):"
+shell cut -d " " -f 14-15 /proc/$$/stat
 quit
 .endc
 .end
