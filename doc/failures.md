@@ -558,3 +558,15 @@ block bench kept outside the repository while the block was designed, named as s
     so the memory figure would not hold within the comparison's bound. Each figure from one
     `signoff sim` run at the corner, with a copy of signoff/flacap.toml whose options add klu for
     the KLU runs (schematic blocks with the extracted core).
+78. The clean-clone `.ci/run` of commit 1e7b0aa (8 cores) took 1900 s and 13,123 CPU-seconds of
+    benches, and ended SIGNOFF OPEN with ota_headroom as its only open row (every transient
+    finished). The unit of the CPU budget, one offset sample of commit d8784be at tt (sample 1)
+    run alone, took 49.9 CPU-seconds on that machine (40.9 on a machine of the same kind in an
+    earlier session and 55.6 on that of the clean-clone run of commit d8784be; an offset sample of commit
+    e0d9faf took 83 on that of its own run), so the run took 263 units against 200. By bench: channel 3300 (66 units), self-test 3065 (61), offset
+    2937 over 33 runs (59), model 1452 (29), wake-up 1041 (21), clock 428 (9), planted faults 665
+    (13). The earlier clean-clone run of commit 4f0934f took 1817 s and 12,895 CPU-seconds with
+    the same figures, but its CPU summary failed, because the headroom deck printed no CPU time;
+    it does now. The offset sample with WAKE low costs 1.6 units (78 CPU-seconds alone on the
+    same machine), so the offset row costs about 24 units more than before. Open (signoff/pending,
+    ci_time).
