@@ -30,6 +30,12 @@ VIEWS = {
     "loops": CORE, "model": "model and " + CORE, "clock": "schematic", "bias": "schematic",
     "headroom": "schematic", "sequencer": "RTL and model in Icarus", "flow": "routed sequencer",
 }
+# rows whose figure comes from one part of their bench: the loops bench's lone schematic OTA,
+# the model's own runs, the reset test of the RTL alone
+ROW_VIEWS = {
+    "ota_gain": "schematic", "nonlinearity": "model", "model_sensitivity": "model",
+    "sequencer_reset": "RTL in Icarus",
+}
 
 # row, parameter, unit, view, bench
 ROWS = [
@@ -79,15 +85,15 @@ def specs(config, root="."):
     return entries
 
 
-def limit(spec):
+def limit(spec, unit=""):
     """The limit as the datasheet gives it: a range, a bound, or 'reported'."""
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        text = f"{low:g} to {high:g}"
+        text = f"{low:g} to {high:g}{unit}"
     elif low is not None:
-        text = f">= {low:g}"
+        text = f">= {low:g}{unit}"
     elif high is not None:
-        text = f"<= {high:g}"
+        text = f"<= {high:g}{unit}"
     else:
         return "reported"
     return f"{text} (stretch)" if spec.get("stretch") else text
@@ -161,8 +167,8 @@ def results(table, limits):
             figure = f"{number(value)}{unit}"
         else:
             where, figure = "", "no figure in this run"
-        lines.append(f"| {row} | {limit(spec)}{unit} | {figure} | {where} | "
-                     f"{VIEWS[bench]} | {bench} |")
+        view = ROW_VIEWS.get(row, VIEWS[bench])
+        lines.append(f"| {row} | {limit(spec, unit)} | {figure} | {where} | {view} | {bench} |")
     return "\n".join(lines)
 
 

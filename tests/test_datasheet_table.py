@@ -145,3 +145,14 @@ def test_results_row_without_figure_says_so():
 def test_results_unknown_bench_fails():
     with pytest.raises(table.BadInput):
         table.results({}, {"x": {"name": "x", "figure": "nobench.x", "max": 1}})
+
+
+def test_results_row_view_and_stretch_limit():
+    spec = {"name": "ota_gain", "figure": "loops.ota_gain_db", "min": 67, "unit": "dB"}
+    rows = [{"row": "ota_gain", "where": "slow", "value": "74"}]
+    cells = results_line(rows, spec, "ota_gain")
+    assert cells[2] == ">= 67 dB" and cells[5] == "schematic"
+    stretch = {"name": "nonlinearity", "figure": "model.x", "max": 0.1, "unit": "%", "stretch": True}
+    rows = [{"row": "nonlinearity", "where": "tt", "value": "0.01"}]
+    cells = results_line(rows, stretch, "nonlinearity")
+    assert cells[2] == "<= 0.1 % (stretch)" and cells[5] == "model"
