@@ -5,7 +5,7 @@ differential voltage of 6 mV/fF over +/-60 fF (full scale 360 mV) at 100 kS/s. I
 1.2 V (1.08 to 1.32 V, -40 to 85 C) on IHP SG13G2 sg13_lv devices. The channel is a fully
 differential switched-capacitor charge amplifier with correlated double sampling (CDS), so the
 OTA's offset, its flicker noise and the sense nodes' kT/C are removed in every sample. A
-power-down pin stops every bias current, the channel wakes within 25 us, and a self-test
+power-down pin stops every bias current, the channel wakes within 15 us, and a self-test
 injects +/-40 fF from on-chip capacitors so that a tester can check the part without shaking
 it.
 
@@ -122,18 +122,20 @@ The on-chip Ccc is sized for a sensor of 500 fF per side. When the sensor's rest
 differs, part of its common-mode charge is left on the sense nodes and the sensitivity moves.
 The table gives the channel bench's figures at tt with the sensor's rest capacitance moved
 (`make rest-capacitance`, which runs `signoff sim signoff/flacap.toml channel --corner tt --at
-c0ff=450,550`; schematic with the extracted core).
+c0ff=450,550`; schematic with the extracted core, on commit 1e7b0aa; the 500 fF row is the
+whole run's channel bench at tt).
 
 | Rest capacitance per side | Sensitivity | Worst error over +/-60 fF | Held output at dC = 0 |
 |---|---|---|---|
-| 450 fF | 6.143 mV/fF (+2.2 %) | 3.3 % FS | 3.1 mV |
-| 500 fF | 6.009 mV/fF | 0.74 % FS | 1.9 mV |
-| 550 fF | 5.882 mV/fF (-2.1 %) | 2.2 % FS | 0.7 mV |
+| 450 fF | 6.116 mV/fF (+2.0 %) | 1.99 % FS | 0.05 mV |
+| 500 fF | 5.997 mV/fF | 0.13 % FS | -0.05 mV |
+| 550 fF | 5.882 mV/fF (-1.9 %) | 2.06 % FS | -0.15 mV |
 
-The sensitivity moves by about 0.43 % for each 10 fF of rest capacitance away from 500 fF.
+The sensitivity moves by about 0.39 % for each 10 fF of rest capacitance away from 500 fF.
 Between 450 and 550 fF it stays within 6 mV/fF +/-3 % at tt, but that shift adds to the
-spread over the corners, and at 450 fF the worst error against 6 mV/fF reaches 3.3 % of full
-scale. Choose a sensor close to 500 fF per side.
+spread over the corners, and at 550 fF the worst error against 6 mV/fF reaches 2.1 % of full
+scale. The model, with its parameters from the model bench at tt, gives 6.121 and 5.878 mV/fF
+at 450 and 550 fF (`make rest-capacitance`). Choose a sensor close to 500 fF per side.
 
 ## Power-down and wake-up
 
@@ -143,7 +145,8 @@ electrical characteristics, largest at the fast corner and 85 C). The clock can 
 in power-down. After PD falls, the bias starts within about 1 us, and the clock
 generator holds WAKE high for two CLK periods, during which the common-mode loops of the charge
 amplifier and the S&H are refreshed fully. The first sample within 0.36 mV of its final value
-comes 15 us (tt) to 25 us (slow) after PD falls. Discard the samples before that.
+comes 14.9 us after PD falls at every corner (wakeup bench in the whole run). Discard the
+samples before that.
 
 The wake-up at tt (wakeup bench, schematic with the extracted core): the output in the upper
 plot is held in P1 and returns near zero in each P2, and the lower plot is the supply current.
