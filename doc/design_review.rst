@@ -90,7 +90,7 @@ as ``make test`` starts it, and a single-bench run is
      - In P1 each Cs is taken off the virtual ground and both plates go to VCM.
      - channel bench: memory_mv after a -60 to +60 fF reversal, a project row (max 0.36 mV,
        every corner).
-     - Fixed. Taken both ways after five settled samples since E3: memory met at tt, slow, fast, slow_cap and fast_cap in single runs of the channel bench on the extracted core (0.0005 to 0.0138 mV before the bias change of entry 68; 0.042 mV at slow after it, `signoff sim signoff/flacap.toml channel --corner slow`).
+     - Fixed. Taken both ways after five settled samples since E3 (two since H4): memory met at tt, slow, fast, slow_cap and fast_cap in single runs of the channel bench on the extracted core (0.0005 to 0.0138 mV before the bias change of entry 68; 0.042 mV at slow after it, `signoff sim signoff/flacap.toml channel --corner slow`).
    * - C1
      - The EX and EXB edges did not cross together, so each PEX edge put a ~130 mV
        common-mode spike on the sense nodes at tt.
@@ -188,7 +188,7 @@ as ``make test`` starts it, and a single-bench run is
      - memory_mv was one reversal taken in the wake-up tail, so the wake-up's residue added to
        it.
      - major
-     - Both directions, each after five samples at the previous value, at Cp = 1 pF; the worse
+     - Both directions, each after five samples at the previous value (two since H4), at Cp = 1 pF; the worse
        is printed as memory_mv.
      - channel bench: memory_up_mv, memory_down_mv, memory_mv (own row, every corner).
      - Fixed in the bench: memory_up_mv and memory_down_mv printed, memory_mv the worse (channel bench).
