@@ -568,5 +568,7 @@ block bench kept outside the repository while the block was designed, named as s
     (13). The earlier clean-clone run of commit 4f0934f took 1817 s and 12,895 CPU-seconds with
     the same figures, but its CPU summary failed, because the headroom deck printed no CPU time;
     it does now. The offset sample with WAKE low costs 1.6 units (78 CPU-seconds alone on the
-    same machine), so the offset row costs about 24 units more than before. Open (signoff/pending,
-    ci_time).
+    same machine), so the offset row costs about 24 units more than before. The clean-clone run
+    of commit a4ca10e (the same circuit and benches, documents changed) on the same machine took
+    1675 s and 11,834 CPU-seconds of benches (237 units), and ended the same way; the unit was not
+    measured again for it. Open (signoff/pending, ci_time).
