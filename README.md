@@ -158,7 +158,7 @@ rerun case in Icarus), builds the core's GDS with Magic (`make layout` also draw
 `signoff run` on each configuration in `signoff/`: `flacap.toml` for the channel and `core.toml`
 for the drawn core (DRC, LVS, C extraction and core_stability on the extracted netlist). CI
 (`.ci/run`) installs what it uses, runs `make test`, and prints `signoff/pending` and its run
-time, which has been above the 30-minute aim on 8 cores (signoff/pending).
+time, which was 28 to 32 minutes on 8 cores in the runs of commits 1e7b0aa and a4ca10e (signoff/pending, ci_time).
 
 Longer runs, recorded when made: `make wakeup-clock-stopped` (the wake-up bench with the clock
 stopped in power-down), `make selftest-mismatch` (30 mismatch samples of the self-test,
