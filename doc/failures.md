@@ -572,3 +572,11 @@ block bench kept outside the repository while the block was designed, named as s
     of commit a4ca10e (the same circuit and benches, documents changed) on the same machine took
     1675 s and 11,834 CPU-seconds of benches (237 units), and ended the same way; the unit was not
     measured again for it. Open (signoff/pending, ci_time).
+79. A review of entry 73's mend: the breakpoints on the benches' VDD ramp act on the simulator's
+    step, not on the circuit. The stack nodes of the WAKE counter's reset gates, which float in
+    reset while the supply rises, are unchanged, and with reltol 1e-4 kept the breakpoints are not
+    needed by CI. They were left in because the whole runs of commits 1e7b0aa and a4ca10e were
+    made with them; taking them out needs a whole run of its own. Open (signoff/pending,
+    wake_counter_stack_nodes). The same review found that the short CLK pulses that run the wake
+    count out are written out in each of the offset, channel and self-test benches; they can
+    become one include with the next change to those benches.
