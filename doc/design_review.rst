@@ -40,7 +40,7 @@ as ``make test`` starts it, and a single-bench run is
    * - R3
      - After power-down the common-mode loops had no target, so wake-up took 45-65 us.
      - major
-     - WAKE (two CLK periods after PD falls) sets each CMFB sense cap across VCM and its
+     - WAKE (until the second rising edge of P1 after PD falls) sets each CMFB sense cap across VCM and its
        reference, in the CA and the S&H.
      - wakeup bench at every corner; ``make wakeup-clock-stopped``.
      - Fixed. wakeup bench: 14.9 us at tt (schematic core) and at slow_cap (extracted core),
@@ -370,3 +370,10 @@ as ``make test`` starts it, and a single-bench run is
      - Every target that simulates the core builds its GDS first.
      - tests/test_makefile.py (each target's dry run on a fresh copy).
      - Fixed: tests/test_makefile.py passed in make test of the whole run of commit 1e7b0aa.
+   * - D1
+     - The datasheet gave 14.9 us wake-up for any phase of PD, no reset at power-up, and the
+       model's nonlinearity as the part's.
+     - minor
+     - The datasheet and README state each condition.
+     - None (documents).
+     - Fixed in the documents.

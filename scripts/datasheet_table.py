@@ -9,7 +9,8 @@ that the run judged, its limit from the sign-off configuration (signoff/flacap.t
 files it includes), its view and bench. Where a row prints several figures at tt (one per
 loop, say), the typical column shows the worst of them. With --readme, it also replaces the
 README's results table between its own markers: every row of the configuration with its worst
-figure over the run (the one nearest a limit), where that was, its view and bench. Exits
+figure over the run (the one nearest a limit), where that was, its view, bench and the
+condition that the figure holds under. Exits
 non-zero, changing nothing, when a file is missing, a row named below has no figure or no entry
 in the configuration, a bench has no view, or a value does not parse.
 """
@@ -48,7 +49,8 @@ ROWS = [
     ("noise", "Output noise per sample (estimate from .noise)", "mV rms", CORE, "noise"),
     ("active_current", "Supply current, sampling at 100 kS/s", "uA", CORE, "channel"),
     ("powerdown_current", "Supply current in power-down", "uA", CORE, "wakeup"),
-    ("wakeup", "Wake-up to a sample within 0.36 mV", "us", CORE, "wakeup"),
+    ("wakeup", "Wake-up to a sample within 0.36 mV, PD falling with a rising CLK edge", "us", CORE,
+     "wakeup"),
     ("startup", "Bias start-up", "us", "schematic", "bias"),
     ("selftest_step", "Self-test step", "mV", CORE, "selftest"),
     ("ota_gain", "OTA DC gain", "dB", "schematic", "loops"),
@@ -56,8 +58,17 @@ ROWS = [
     ("stability_cm", "Phase margin, common-mode loops", "deg", CORE, "loops"),
     ("reset_window", "Reset-sample window RS", "us", "schematic", "clock"),
     ("model_agreement", "Model sensitivity against the transistors", "%", "model and " + CORE, "model"),
-    ("nonlinearity", "Nonlinearity over +/-60 fF", "% FS", "model", "model"),
+    ("nonlinearity", "Nonlinearity over +/-60 fF of the model, which has no even-order term "
+     "(the transistor channel deviates more, see the behavioural model)", "% FS", "model", "model"),
 ]
+
+# conditions that a figure of the README's results holds under
+CONDITIONS = {
+    "wakeup": "PD falling with a rising CLK edge",
+    "nonlinearity": "the model's figure. The model has no even-order term, and the channel's "
+                    "points on transistors deviate more from a straight line (datasheet, "
+                    "behavioural model)",
+}
 
 
 # rows whose typical column shows the least of several figures at tt (one per loop)
@@ -155,8 +166,8 @@ def worst(spec, entries):
 
 def results(table, limits):
     """Every row of the configuration, in its order, with its worst figure over the run."""
-    lines = ["| Row | Limit | Worst figure | Where | View | Bench |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Worst figure | Where | View | Bench | Condition |",
+             "|---|---|---|---|---|---|---|"]
     for row, spec in limits.items():
         bench = spec.get("figure", "").split(".")[0]
         if bench not in VIEWS:
@@ -168,7 +179,8 @@ def results(table, limits):
         else:
             where, figure = "", "no figure in this run"
         view = ROW_VIEWS.get(row, VIEWS[bench])
-        lines.append(f"| {row} | {limit(spec, unit)} | {figure} | {where} | {view} | {bench} |")
+        lines.append(f"| {row} | {limit(spec, unit)} | {figure} | {where} | {view} | {bench} | "
+                     f"{CONDITIONS.get(row, '')} |")
     return "\n".join(lines)
 
 

@@ -156,3 +156,15 @@ def test_results_row_view_and_stretch_limit():
     rows = [{"row": "nonlinearity", "where": "tt", "value": "0.01"}]
     cells = results_line(rows, stretch, "nonlinearity")
     assert cells[2] == "<= 0.1 % (stretch)" and cells[5] == "model"
+
+
+def test_wakeup_and_nonlinearity_carry_their_conditions():
+    line = next(l for l in characteristics(full_rows()).splitlines() if l.startswith("| Wake-up"))
+    assert "PD falling with a rising CLK edge" in line
+    line = next(l for l in characteristics(full_rows()).splitlines() if l.startswith("| Nonlinearity"))
+    assert "of the model" in line and "no even-order term" in line
+    spec = {"name": "wakeup", "figure": "wakeup.wake_us", "max": 50, "unit": "us"}
+    cells = results_line([{"row": "wakeup", "where": "tt", "value": "14.9"}], spec, "wakeup")
+    assert cells[7] == "PD falling with a rising CLK edge"
+    spec = {"name": "memory", "figure": "channel.memory_mv", "max": 0.36, "unit": "mV"}
+    assert results_line([{"row": "memory", "where": "tt", "value": "0.01"}], spec)[7] == ""

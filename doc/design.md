@@ -200,9 +200,12 @@ trip follows VDD - |Vtp|, which partly offsets the rppd corners. Two minimum inv
 the RS detector's slow edge before it reaches a stacked gate. PEX rises about 40 ns after RS
 falls, through two long-L delay stages, and P1 rises only after PEX has fallen.
 
-WAKE is high for two CLK periods after PD falls. A 2-bit saturating counter counts the rising
-edges of P1 and is cleared by PD. Its flip-flops have a delay of about 2.6 ns from master to
-slave, a hold margin for the moment at each clock edge when both latches conduct.
+WAKE is high from the fall of PD until the second rising edge of P1 after it. A 2-bit
+saturating counter counts the rising edges of P1 and is cleared by PD. Its flip-flops have a
+delay of about 2.6 ns from master to slave, a hold margin for the moment at each clock edge
+when both latches conduct. When PD falls during the low half of CLK, P1 falls at once and its
+rise at the next CLK edge is the first count, so WAKE ends up to one CLK period sooner and
+covers only one full transfer.
 
 The table gives the edges from the clock bench (`signoff sim signoff/flacap.toml clock
 --corner C`, schematic) at tt and their spread over the five corners and the five crossings.

@@ -580,3 +580,10 @@ block bench kept outside the repository while the block was designed, named as s
     wake_counter_stack_nodes). The same review found that the short CLK pulses that run the wake
     count out are written out in each of the offset, channel and self-test benches; they can
     become one include with the next change to those benches.
+80. The clean-clone `.ci/run` of commit b8381a3 (the circuit and benches of commit 1e7b0aa) took
+    3407 s on 8 cores and 23,771 CPU-seconds of benches, and ended as before (SIGNOFF OPEN with
+    ota_headroom its only open row, no transient stopped, every figure as in the run of commit
+    1e7b0aa). The unit, offset sample 1 of commit d8784be at tt, took 96.2 CPU-seconds on that
+    machine (run beside sample 2 with `--samples 2 -j 2`, 8 cores otherwise idle), so the run took
+    247 units. At that speed the run would need about 198 minutes on a 2-core machine against
+    CI's 120. Open (signoff/pending, ci_time).
