@@ -9,8 +9,8 @@ that the run judged, its limit from the sign-off configuration (signoff/flacap.t
 files it includes), its view and bench. Where a row prints several figures at tt (one per
 loop, say), the typical column shows the worst of them. With --readme, it also replaces the
 README's results table between its own markers: every row of the configuration with its worst
-figure over the run (the one nearest a limit), where that was, its view, bench and the
-condition that the figure holds under. Exits
+figure over the run (the one nearest a limit), where that was, its view and bench. Both tables
+give the condition that a figure holds under, where it has one. Exits
 non-zero, changing nothing, when a file is missing, a row named below has no figure or no entry
 in the configuration, a bench has no view, or a value does not parse.
 """
@@ -49,8 +49,7 @@ ROWS = [
     ("noise", "Output noise per sample (estimate from .noise)", "mV rms", CORE, "noise"),
     ("active_current", "Supply current, sampling at 100 kS/s", "uA", CORE, "channel"),
     ("powerdown_current", "Supply current in power-down", "uA", CORE, "wakeup"),
-    ("wakeup", "Wake-up to a sample within 0.36 mV, PD falling with a rising CLK edge", "us", CORE,
-     "wakeup"),
+    ("wakeup", "Wake-up to a sample within 0.36 mV", "us", CORE, "wakeup"),
     ("startup", "Bias start-up", "us", "schematic", "bias"),
     ("selftest_step", "Self-test step", "mV", CORE, "selftest"),
     ("ota_gain", "OTA DC gain", "dB", "schematic", "loops"),
@@ -58,16 +57,14 @@ ROWS = [
     ("stability_cm", "Phase margin, common-mode loops", "deg", CORE, "loops"),
     ("reset_window", "Reset-sample window RS", "us", "schematic", "clock"),
     ("model_agreement", "Model sensitivity against the transistors", "%", "model and " + CORE, "model"),
-    ("nonlinearity", "Nonlinearity over +/-60 fF of the model, which has no even-order term "
-     "(the transistor channel deviates more, see the behavioural model)", "% FS", "model", "model"),
+    ("nonlinearity", "Nonlinearity over +/-60 fF", "% FS", "model", "model"),
 ]
 
-# conditions that a figure of the README's results holds under
+# conditions that a figure holds under, in both tables
 CONDITIONS = {
     "wakeup": "PD falling with a rising CLK edge",
-    "nonlinearity": "the model's figure. The model has no even-order term, and the channel's "
-                    "points on transistors deviate more from a straight line (datasheet, "
-                    "behavioural model)",
+    "nonlinearity": "the model's figure, with no even-order term. The channel on transistors "
+                    "deviates more from a straight line (datasheet, Behavioural model)",
 }
 
 
@@ -145,6 +142,8 @@ def characteristics(table, limits):
             low_text, high_text = "", ""
         else:
             low_text, high_text = number(min(values)), number(max(values))
+        if row in CONDITIONS:
+            parameter = f"{parameter}, {CONDITIONS[row]}"
         lines.append(f"| {parameter} | {low_text} | {typical_text} | {high_text} | "
                      f"{limit(limits[row])} | {unit} | "
                      f"{view} | {bench} ({', '.join(corners)}) |")

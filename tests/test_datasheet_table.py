@@ -162,7 +162,7 @@ def test_wakeup_and_nonlinearity_carry_their_conditions():
     line = next(l for l in characteristics(full_rows()).splitlines() if l.startswith("| Wake-up"))
     assert "PD falling with a rising CLK edge" in line
     line = next(l for l in characteristics(full_rows()).splitlines() if l.startswith("| Nonlinearity"))
-    assert "of the model" in line and "no even-order term" in line
+    assert "the model's figure" in line and "no even-order term" in line
     spec = {"name": "wakeup", "figure": "wakeup.wake_us", "max": 50, "unit": "us"}
     cells = results_line([{"row": "wakeup", "where": "tt", "value": "14.9"}], spec, "wakeup")
     assert cells[7] == "PD falling with a rising CLK edge"

@@ -91,7 +91,7 @@ Figures from the whole signoff run signoff/flacap.toml that .ci/run made on a cl
 | selftest_step | 228 to 252 mV | 239 mV | slow | schematic, extracted core | selftest |  |
 | selftest_pass | >= 1 | 1 | tt | schematic, extracted core | selftest |  |
 | active_current | <= 500 uA | 250.6 uA | tt | schematic, extracted core | channel |  |
-| nonlinearity | <= 0.1 % (stretch) | 0.01098 % | slow | model | model | the model's figure. The model has no even-order term, and the channel's points on transistors deviate more from a straight line (datasheet, behavioural model) |
+| nonlinearity | <= 0.1 % (stretch) | 0.01098 % | slow | model | model | the model's figure, with no even-order term. The channel on transistors deviates more from a straight line (datasheet, Behavioural model) |
 | powerdown_current | <= 2 uA (stretch) | 1.405 uA | fast | schematic, extracted core | wakeup |  |
 | sensitivity_cap | reported | 6.494 mV/fF | fast_cap | schematic, extracted core | channel |  |
 | channel_tt | <= 3 % | 0.1302 % | tt | schematic, extracted core | channel |  |

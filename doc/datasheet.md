@@ -148,9 +148,9 @@ power-down. After PD falls, the bias starts within about 1 us, and the clock gen
 WAKE high until the second rising edge of P1 after PD falls, during which the common-mode loops
 of the charge amplifier and the S&H are refreshed fully. The first sample within 0.36 mV of its
 final value comes 14.9 us after PD falls when PD falls with a rising CLK edge (wakeup bench in
-the whole run). When PD falls shortly before a rising CLK edge, WAKE covers one transfer only
-and that sample is not within 0.36 mV, so the first good sample comes one CLK period later.
-Discard the samples before that.
+the whole run, schematic with the extracted core). When PD falls shortly before a rising CLK
+edge, WAKE covers one transfer only and that sample is not within 0.36 mV, so the first good
+sample comes one CLK period later. Discard the samples before that.
 
 The wake-up at tt (wakeup bench, schematic with the extracted core): the output in the upper
 plot is held in P1 and returns near zero in each P2, and the lower plot is the supply current.
@@ -231,7 +231,7 @@ Figures from the whole signoff run signoff/flacap.toml that .ci/run made on a cl
 | Phase margin, common-mode loops | 84.21 | 94.71 | 125 | >= 45 | deg | schematic, extracted core | loops (tt, slow, fast, slow_cap, fast_cap) |
 | Reset-sample window RS | 1.268 | 1.399 | 1.546 | 1 to 2 | us | schematic | clock (tt, slow, fast, slow_cap, fast_cap) |
 | Model sensitivity against the transistors | -0.0205 | -0.006725 | 0.006 | -2 to 2 | % | model and schematic, extracted core | model (tt, slow, fast) |
-| Nonlinearity over +/-60 fF of the model, which has no even-order term (the transistor channel deviates more, see the behavioural model) | 0.003634 | 0.005267 | 0.01098 | <= 0.1 (stretch) | % FS | model | model (tt, slow, fast, slow_cap, fast_cap) |
+| Nonlinearity over +/-60 fF, the model's figure, with no even-order term. The channel on transistors deviates more from a straight line (datasheet, Behavioural model) | 0.003634 | 0.005267 | 0.01098 | <= 0.1 (stretch) | % FS | model | model (tt, slow, fast, slow_cap, fast_cap) |
 <!-- end of characteristics -->
 
 The spread of the main figures over the corners, each placed between its limits (a loop row
@@ -266,15 +266,16 @@ The model's long records use the parameters of a model bench run at tt. Its full
 points over +/-60 fF (`make model-linearity`) reads 5.997 mV/fF with a nonlinearity of 0.0053 %
 of full scale. That nonlinearity is the model's own. Its only nonlinear term is each OTA's gain
 against swing, which the model bench's fit finds symmetric about zero swing (its odd
-coefficients K1 and K3 are below 2e-5 at tt, slow and fast), so the model has no even-order term
-of any size. The channel on transistors bows instead. The channel bench's five points at tt
-(schematic with the extracted core, dC = -60 to +60 fF in 30 fF steps, in the whole run named
-under the electrical characteristics) lie -0.11, +0.05, +0.11, +0.06 and -0.11 mV from their
-best straight line, which is 0.031 % of full scale, six times the model's figure. At the other
-four corners they deviate by 0.030 to 0.037 %, inside the stretch limit of 0.1 %. The model's
-noise record of 65536 samples (`make model-noise`) reads 0.712 mV rms per sample, the sum of its
-five terms. Both records were made with the parameters of the model bench at tt in the whole run
-of commit b8381a3.
+coefficients K1 and K3 are below 2e-5 in the model bench at tt, slow and fast of the whole run
+named under the electrical characteristics), so the model has no even-order term of any size.
+The channel on transistors bows instead. The channel bench's five points at tt (schematic with
+the extracted core, dC = -60 to +60 fF in 30 fF steps, in the whole run named under the
+electrical characteristics) lie -0.11, +0.05, +0.11, +0.06 and -0.11 mV from their best straight
+line, which is 0.031 % of full scale, six times the model's figure. At the other four corners
+they deviate by 0.030 to 0.037 %, inside the stretch limit of 0.1 %. The model's noise record of
+65536 samples (`make model-noise`) reads 0.712 mV rms per sample, the sum of its five terms.
+Both records were made with the parameters of the model bench at tt in the whole run of commit
+b8381a3.
 
 ## Layout
 
